@@ -1,0 +1,129 @@
+import math
+from dataclasses import dataclass, field
+
+from .geometry import Box, snap
+from .rules import rule
+
+GATE_LENGTH = {
+    "lv_nmos": "Gat.a1",
+    "lv_pmos": "Gat.a2",
+    "hv_nmos": "Gat.a3",
+    "hv_pmos": "Gat.a4",
+}
+
+
+def gate_length(kind):
+    return rule(GATE_LENGTH[kind])
+
+
+def end_region():
+    return rule("Cnt.f") + rule("Cnt.a") + rule("Cnt.c")
+
+
+def shared_region():
+    return 2 * rule("Cnt.f") + rule("Cnt.a")
+
+
+def contact_count(span):
+    size, space = rule("Cnt.a"), rule("Cnt.b")
+    usable = span - 2 * rule("Cnt.c")
+    return max(0, math.floor((usable + space) / (size + space) + 1e-9))
+
+
+def contact_row(canvas, along, centre, start, end, horizontal):
+    """Contacts centred on `centre` across the row, spread between start and end."""
+    size, space = rule("Cnt.a"), rule("Cnt.b")
+    count = contact_count(end - start)
+    if count < 1:
+        raise ValueError("region too narrow for a contact")
+    pitch = size + space
+    first = (start + end) / 2 - (count * pitch - space) / 2
+    boxes = []
+    for index in range(count):
+        low = snap(first + index * pitch)
+        c0, c1 = centre - size / 2, centre + size / 2
+        box = Box(low, c0, low + size, c1) if horizontal else Box(c0, low, c1, low + size)
+        boxes.append(canvas.rect("Cont", box))
+    return boxes
+
+
+@dataclass
+class Stack:
+    """Diffusion regions and gates in a row; `horizontal` gates run along x."""
+
+    kind: str
+    origin: tuple
+    width: float
+    gates: list
+    horizontal: bool = False
+    activ: Box = None
+    regions: list = field(default_factory=list)
+    gate_boxes: list = field(default_factory=list)
+
+    def length(self):
+        total = 2 * end_region() + len(self.gates) * gate_length(self.kind)
+        return total + (len(self.gates) - 1) * shared_region()
+
+    def place(self, canvas):
+        along0, across0 = self.origin if not self.horizontal else (self.origin[1], self.origin[0])
+        length = gate_length(self.kind)
+        total = self.length()
+        self.activ = self._box(along0, across0, along0 + total, across0 + self.width)
+        canvas.rect("Activ", self.activ)
+
+        cursor = along0
+        spans = []
+        for index in range(len(self.gates) + 1):
+            span = end_region() if index in (0, len(self.gates)) else shared_region()
+            spans.append((cursor, cursor + span))
+            cursor += span
+            if index < len(self.gates):
+                gate = (cursor, cursor + length)
+                self.gate_boxes.append(gate)
+                cursor += length
+
+        endcap = rule("Gat.c")
+        boxes = []
+        for low, high in self.gate_boxes:
+            boxes.append(canvas.rect("GatPoly", self._box(low, across0 - endcap, high, across0 + self.width + endcap)))
+        self.gate_boxes = boxes
+
+        for index, (low, high) in enumerate(spans):
+            if index == 0:
+                centre = low + rule("Cnt.c") + rule("Cnt.a") / 2
+            elif index == len(spans) - 1:
+                centre = high - rule("Cnt.c") - rule("Cnt.a") / 2
+            else:
+                centre = (low + high) / 2
+            contacts = contact_row(canvas, None, centre, across0, across0 + self.width, self.horizontal)
+            first, last = contacts[0], contacts[-1]
+            cap = rule("M1.c1")
+            if self.horizontal:
+                metal = Box(first.x0 - cap, first.y0, last.x1 + cap, first.y1)
+            else:
+                metal = Box(first.x0, first.y0 - cap, first.x1, last.y1 + cap)
+            self.regions.append(canvas.rect("Metal1", metal))
+        return self
+
+    def _box(self, a0, c0, a1, c1):
+        if self.horizontal:
+            return Box(c0, a0, c1, a1)
+        return Box(a0, c0, a1, c1)
+
+
+def poly_contact(canvas, x, y):
+    """A contact on a GatPoly pad and its Metal1, centred at (x, y)."""
+    size = rule("Cnt.a")
+    contact = canvas.rect("Cont", Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+    pad = canvas.rect("GatPoly", contact.grow(rule("Cnt.d")))
+    metal = canvas.rect("Metal1", contact.grow(rule("M1.c1")))
+    return pad, metal
+
+
+def via1(canvas, x, y):
+    """A Via1 with Metal1 and Metal2 landings, centred at (x, y)."""
+    size = rule("V1.a")
+    via = canvas.rect("Via1", Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+    lower = canvas.rect("Metal1", via.grow(rule("V1.c1")))
+    upper = canvas.rect("Metal2", via.grow(rule("M2.c1")))
+    return lower, upper

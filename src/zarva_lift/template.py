@@ -1,0 +1,150 @@
+import math
+from dataclasses import dataclass
+
+from .geometry import Box, Canvas, snap, snap_up
+from .rules import rule
+
+SITE_WIDTH = 0.48
+ROW_HEIGHT = 3.78
+HEIGHT = 2 * ROW_HEIGHT
+RAIL_HALF = 0.22
+
+# the kit's row pattern, as its cells draw it
+BAND = (1.75, 5.81)
+BAND_OVERHANG = 0.24
+TAP_HALF = 0.15
+PSD_BANDS = ((-0.18, 0.18), (1.76, 3.60), (3.96, 5.80), (HEIGHT - 0.18, HEIGHT + 0.18))
+PSD_OVERHANG = 0.07
+
+
+class TemplateError(ValueError):
+    pass
+
+
+@dataclass
+class Template:
+    """Edges of the double-height frame for one cell.
+
+    lv_activ_right is the right edge of the lv column's Activ and lv_gate_right that
+    of its last gate; hv_nwell is the x span of the VDDH NWell.
+    """
+
+    sites: int
+    lv_activ_right: float
+    lv_gate_right: float
+    hv_nwell: tuple
+    hv_activ_right: float
+
+    @property
+    def width(self):
+        return round(self.sites * SITE_WIDTH, 3)
+
+    @property
+    def lv_nwell_right(self):
+        return snap_up(self.lv_activ_right + rule("NW.c"))
+
+    @property
+    def lv_ntap_right(self):
+        return self.lv_activ_right
+
+    @property
+    def tgo_left(self):
+        return snap_up(max(self.lv_activ_right + rule("TGO.b"), self.lv_gate_right + rule("TGO.d")))
+
+    @property
+    def tgo_right(self):
+        return snap_up(self.hv_activ_right + rule("TGO.a"))
+
+    @property
+    def tgo_bottom(self):
+        # half of TGO.e keeps the mirrored row's oxide apart; TGO.b keeps the tap strip clear
+        return snap_up(max(rule("TGO.e") / 2, TAP_HALF + rule("TGO.b")))
+
+    @property
+    def tgo_top(self):
+        return round(HEIGHT - self.tgo_bottom, 3)
+
+    @property
+    def hv_nwell_bottom(self):
+        return snap_up(TAP_HALF + rule("NW.f"))
+
+    @property
+    def hv_nwell_top(self):
+        return round(HEIGHT - self.hv_nwell_bottom, 3)
+
+    @property
+    def hv_activ_bottom(self):
+        return snap_up(self.tgo_bottom + rule("TGO.a"))
+
+    @property
+    def hv_activ_top(self):
+        return round(HEIGHT - self.hv_activ_bottom, 3)
+
+    @property
+    def vddh_track(self):
+        """Centre of the VDDH Metal2 track: the routing track nearest the hv NWell's middle."""
+        middle = (self.hv_nwell[0] + self.hv_nwell[1]) / 2
+        return round((math.floor(middle / SITE_WIDTH) + 0.5) * SITE_WIDTH, 3)
+
+    def validate(self):
+        left, right = self.hv_nwell
+        problems = []
+        if left - self.lv_nwell_right < rule("NW.b1") - 1e-9:
+            problems.append(f"hv NWell at x = {left} is closer than NW.b1 to the lv band ending at {self.lv_nwell_right}")
+        neighbour = self.width - BAND_OVERHANG
+        if neighbour - right < rule("NW.b1") - 1e-9:
+            problems.append(f"hv NWell ending at x = {right} is closer than NW.b1 to the neighbour's band at {neighbour}")
+        if self.tgo_right > self.width - rule("TGO.b"):
+            problems.append(f"ThickGateOx ends at {self.tgo_right}, closer than TGO.b to the right edge")
+        if problems:
+            raise TemplateError("; ".join(problems))
+
+    def draw(self, canvas: Canvas):
+        self.validate()
+        width = self.width
+        canvas.rect("prBoundary", 0, 0, width, HEIGHT)
+
+        # supply rails
+        for y in (0, ROW_HEIGHT, HEIGHT):
+            canvas.rect("Metal1", 0, y - RAIL_HALF, width, y + RAIL_HALF)
+
+        # wells
+        canvas.rect("NWell", -BAND_OVERHANG, BAND[0], self.lv_nwell_right, BAND[1])
+        canvas.rect("NWell", self.hv_nwell[0], self.hv_nwell_bottom, self.hv_nwell[1], self.hv_nwell_top)
+
+        # tap strips under the rails
+        for y in (0, HEIGHT):
+            canvas.rect("Activ", 0, y - TAP_HALF, width, y + TAP_HALF)
+        canvas.rect("Activ", 0, ROW_HEIGHT - TAP_HALF, self.lv_ntap_right, ROW_HEIGHT + TAP_HALF)
+        self.tap_contacts(canvas, 0, width, 0)
+        self.tap_contacts(canvas, 0, width, HEIGHT)
+        self.tap_contacts(canvas, 0, self.lv_ntap_right, ROW_HEIGHT)
+
+        # pSD bands, full width under VSS, lv column and right edge elsewhere
+        psd_right = snap_up(max(self.lv_activ_right + rule("pSD.c"), self.lv_gate_right + rule("pSD.i")))
+        stub = snap_up(max(rule("pSD.a"), rule("pSD.k") / (PSD_BANDS[1][1] - PSD_BANDS[1][0])))
+        for low, high in PSD_BANDS:
+            if low < 0 or high > HEIGHT:
+                canvas.rect("pSD", -PSD_OVERHANG, low, width + PSD_OVERHANG, high)
+            else:
+                canvas.rect("pSD", -PSD_OVERHANG, low, psd_right, high)
+                canvas.rect("pSD", width - stub, low, width + PSD_OVERHANG, high)
+
+        canvas.rect("ThickGateOx", self.tgo_left, self.tgo_bottom, self.tgo_right, self.tgo_top)
+
+    def tap_contacts(self, canvas, x0, x1, y):
+        size, space = rule("Cnt.a"), rule("Cnt.b")
+        pitch = SITE_WIDTH
+        count = int((x1 - x0 - size) // pitch) + 1
+        for index in range(count):
+            x = x0 + pitch / 3 + index * pitch
+            if x + size > x1 - rule("Cnt.c"):
+                break
+            canvas.rect("Cont", x, y - size / 2, x + size, y + size / 2)
+
+    def vddh(self, canvas: Canvas):
+        half = rule("M2.a") / 2
+        x = self.vddh_track
+        box = Box(x - half, 0, x + half, HEIGHT)
+        canvas.pin("Metal2", "VDDH", box)
+        return box
