@@ -105,7 +105,24 @@ def build_parser():
     return parser
 
 
+def use_project_sources(argv):
+    """Re-run from the sources under the working folder when they are not the ones imported.
+
+    An editable install points at one checkout, but signoff plants its faults in a copy of
+    the project and builds there, so the copy must draw with its own generators.
+    """
+    local = Path.cwd() / "src" / "zarva_lift"
+    here = Path(__file__).resolve().parent
+    if not local.is_dir() or local.resolve() == here:
+        return
+    paths = [str(local.parent.resolve()), os.environ.get("PYTHONPATH", "")]
+    env = dict(os.environ, PYTHONPATH=os.pathsep.join(p for p in paths if p))
+    os.execve(sys.executable, [sys.executable, "-m", "zarva_lift.cli", *argv], env)
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    use_project_sources(argv)
     args = build_parser().parse_args(argv)
     try:
         return args.func(args)

@@ -1,0 +1,24 @@
+zs_lsup_1 settled output levels, 10 fF load
+
+Xdut A X VDD VDDH VSS zs_lsup_1
+VDD VDD 0 {vdd}
+VDDH VDDH 0 {vddh}
+VSS VSS 0 0
+CL X 0 10f
+VA A 0 PWL(0 0 1n 0 1.2n {vdd} 11n {vdd} 11.2n 0)
+
+.control
+set num_threads=1
+tran 1p 21n 0 10p
+
+meas tran x_high_v find v(x) at=10.9n
+meas tran x_low_v find v(x) at=20.9n
+meas tran vddh_v find v(vddh) at=10.9n
+
+let high_gap_mv = (vddh_v - x_high_v) * 1e3
+let low_mv = x_low_v * 1e3
+echo lsup_high_gap_mv = $&high_gap_mv
+echo lsup_low_mv = $&low_mv
+.endc
+
+.end
