@@ -355,9 +355,11 @@ def format_rows(rows):
     lines = [f"{'rule':<{width}}  {'table':>{table_width}}  {'kit':<{kit_width}}  verdict"]
     for name, value, kit, verdict in rows:
         lines.append(f"{str(name):<{width}}  {shown(value):>{table_width}}  {shown(kit):<{kit_width}}  {verdict}")
-    failed = sum(1 for row in rows if row[3] != "pass")
-    if failed or not rows:
-        lines.append(f"rules check FAIL: {failed} of {len(rows)} rules failed")
+    failed = [str(row[0]) for row in rows if row[3] != "pass"]
+    if failed:
+        lines.append(f"rules check FAIL: {len(failed)} of {len(rows)} rules differ: {', '.join(failed)}")
+    elif not rows:
+        lines.append("rules check FAIL: the table is empty")
     else:
         lines.append(f"rules check pass: {len(rows)} rules match the kit")
     return "\n".join(lines)
