@@ -110,7 +110,7 @@ def cell_lef(gds, name):
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {name} 0 0 ;",
         f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;",
-        "  SYMMETRY X Y ;",
+        "  SYMMETRY X ;",
         "  SITE zs_dh ;",
     ]
     for pin in PIN_ORDER:

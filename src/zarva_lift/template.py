@@ -21,6 +21,15 @@ class TemplateError(ValueError):
     pass
 
 
+def tgo_bottom():
+    # half of TGO.e keeps the mirrored row's oxide apart, TGO.b keeps the tap strip clear
+    return snap_up(max(rule("TGO.e") / 2, TAP_HALF + rule("TGO.b")))
+
+
+def hv_activ_bottom():
+    return snap_up(tgo_bottom() + rule("TGO.a"))
+
+
 @dataclass
 class Template:
     """Edges of the double-height frame for one cell.
@@ -57,8 +66,7 @@ class Template:
 
     @property
     def tgo_bottom(self):
-        # half of TGO.e keeps the mirrored row's oxide apart; TGO.b keeps the tap strip clear
-        return snap_up(max(rule("TGO.e") / 2, TAP_HALF + rule("TGO.b")))
+        return tgo_bottom()
 
     @property
     def tgo_top(self):
@@ -74,7 +82,7 @@ class Template:
 
     @property
     def hv_activ_bottom(self):
-        return snap_up(self.tgo_bottom + rule("TGO.a"))
+        return hv_activ_bottom()
 
     @property
     def hv_activ_top(self):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from ..devices import Stack, contact_row, poly_contact, via1
 from ..geometry import Box, Canvas, snap, snap_up
 from ..rules import rule
-from ..template import BAND, HEIGHT, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TAP_HALF, BAND_OVERHANG, Template
+from ..template import BAND, BAND_OVERHANG, HEIGHT, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, Template, hv_activ_bottom
 
 
 @dataclass
@@ -64,7 +64,7 @@ def draw(sizes=None, name="zs_lsup_1"):
     # hv pull-downs, gates vertical: NB | A | VSS | A_N | NA from the left
     pulldown_left = snap_up(max(lv_right + rule("NW.c") + rule("NW.d1"), lv_right + rule("TGO.b") + rule("TGO.a")))
     an_pad_top = snap_up(rail_clear + 2 * via_half)
-    pulldown_bottom = snap_up(max(an_pad_top - via_half + rule("Cnt.a") / 2 + rule("Cnt.e"), 0.70))
+    pulldown_bottom = snap_up(max(an_pad_top - via_half + rule("Cnt.a") / 2 + rule("Cnt.e"), hv_activ_bottom()))
     pulldown = Stack("hv_nmos", (pulldown_left, pulldown_bottom), sizes.pulldown, ["A", "A_N"]).place(canvas)
     if pulldown.activ.y1 + rule("Cnt.c") > ROW_HEIGHT - rail_clear:
         raise ValueError("pull-downs do not fit below the VDD rail")

@@ -25,7 +25,7 @@ CORNERS = {
 SIZES = {
     "input_n": (0.3, 1),
     "input_p": (1.0, 1),
-    "pull_down": (2.4, 2),
+    "pull_down": (2.4, 1),
     "keeper": (0.3, 1),
     "output_n": (0.8, 1),
     "output_p": (1.2, 1),

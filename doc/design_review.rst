@@ -1,0 +1,174 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second set of cases was raised later by reading the plan and the specification. This page keeps one row for each finding with its failing case, its severity, the fix and what covers it here. A finding whose part is not built yet names the step of the plan that will cover it. The plan's own review is cited as the review of the architecture.
+
+Findings of the review of the architecture
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 28 10 22 18
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Planted faults never reach the GDS
+     - A fault patched into the generator in a copy left build/gds as drawn before the patch, so lvs passed and the faults check failed. One fault entry cannot hold both ``fails`` and ``command``.
+     - blocks the mission
+     - Every layout fault has ``build = "zarva-lift draw CELL"``, and rule_nudged is split into a command entry and a layout entry. The command line also re-runs itself from the sources of the folder it is started in (see finding 15).
+     - The faults check of ``signoff run signoff/zarva.toml``: hv_pulldown_contact is caught by lvs, rule_nudged_table by ``zarva-lift rules check``, rule_nudged_layout by drc (Gat.a3).
+   * - 2
+     - ``rules check`` read the wrong keys and the wrong file
+     - The kit's JSON has no ``M2_a`` (Metal2 to Metal5 share ``Mn_*``), several rules are typed only into sg13g2_maximal.drc, and Gat.f has no value.
+     - blocks the mission
+     - The reader maps ``Mn_*`` and ``Vn_*``, reads the maximal deck's typed values, and passes a flag rule that the kit names.
+     - tests/test_rules.py: test_json_rule, test_metal2_rule_reads_mn_key, test_maximal_deck_rule, test_flag_rule, test_one_nm_tolerance, test_missing_kit_file, test_garbled_table.
+   * - 3
+     - The lifted register cannot be gated by BIAS_EN
+     - zs_lsupen_1's A feeds an lv inverter, so a VDDH-level BIAS bit would put 3.0 to 3.6 V on an lv gate.
+     - breaks a requirement
+     - zs_hvisolo_1 (all hv, on VDDH) gates BIAS in both variants.
+     - Step 2 (zs_hvisolo_1 and its clamp bench) and step 4 (both wrappers).
+   * - 4
+     - The routed block misses cells and links to unbuilt ones
+     - The lifted wrapper lacked some row cells, so ``routed`` could never pass.
+     - blocks the mission
+     - A cell joins signoff's list and the lifted wrapper in the same change.
+     - Step 4, ``routed`` in ``signoff run``.
+   * - 5
+     - Cells with a VDDH-level input had no VDDH pin
+     - ISO of zs_isolo_1 could relate only to VDD, so characterisation and signoff's levels disagreed several-fold.
+     - breaks a requirement
+     - Every cell with a VDDH-level pin has a real VDDH port tied to an hv NWell.
+     - Step 2 (zs_isolo_1) and step 3 (liberty and arcs). zs_lsup_1 already has its VDDH pin on the Metal2 track.
+   * - 6
+     - zs_isohi_1 cannot clamp high with VDD at 0 V
+     - Its output is at most VDD.
+     - breaks a requirement
+     - zs_isohi_1 is driven from the VDD side and holds the read-back high while VDDH is off.
+     - Step 7, the isohi clamp bench.
+   * - 7
+     - The pulsed flip-flop's failing clock slew lies inside its own Liberty grid
+     - Grid points above the failing slew have no Q edge.
+     - breaks a requirement
+     - The slow-clock bench runs at ss before characterisation, and the CLK axis ends below the failing slew.
+     - Step 5, row lsdfrbp_clock_slew_margin.
+   * - 8
+     - The pulse is too short to write the 3.3 V latch at ss
+     - A minimum pulse generator gives a runt far shorter than the latch needs.
+     - breaks a requirement
+     - Wide pull-downs against weak keepers, a long-L or loaded chain, the hold time stated and timed.
+     - Step 5, swing and slow-clock benches at ss.
+   * - 9
+     - ``[[rebuilt]]`` compared a file with itself
+     - ``draw`` wrote lef/ in place, so a stale committed LEF was overwritten and passed.
+     - breaks a requirement
+     - Builds write only build/, and ``zarva-lift views`` copies build/lef/ over lef/.
+     - The rebuilt check of ``signoff run`` (lef/*.lef against build/lef/*.lef) and tests/test_cli.py, which checks that ``zarva-lift draw`` leaves lef/ untouched.
+   * - 10
+     - VDDH cannot be joined by a macro grid
+     - pdngen makes no shapes over a fixed CORE instance, and the router refuses a power net.
+     - blocks the mission
+     - The zs cells stack in fixed columns whose full-height VDDH tracks abut into one trunk.
+     - Step 4, ``routed`` lvs. zs_lsup_1 already carries its VDDH pin from y = 0 to 7.56 um on a (k + 1/2) x 0.48 um track.
+   * - 11
+     - Characterisation overran CI
+     - Several CPU hours at the planned grid.
+     - blocks the mission
+     - One deck a cell and slew, 5 by 5 clock grids, scalar constraints in 8 steps, a measured budget.
+     - Step 3, the budget table in the results page.
+   * - 12
+     - The slow-clock sweep was costly and coarse
+     - 32 equal steps cost about 30 minutes and report a 0.3 ns failure as 0.74 ns.
+     - costs time and quality
+     - Bisection on a log scale in 8 runs.
+     - Step 5, the slow-clock bench.
+   * - 13
+     - The merged flop did not fit one issue
+     - Drawing, LVS, sizing and characterisation of zs_lsdfrbp_1 exceed three hours.
+     - costs time
+     - Drawing and ss benches in one issue, characterisation in the next.
+     - Steps 5 and 6.
+   * - 14
+     - The plan named the wrong rule for hv P+ Activ in NWell
+     - NW.e1 is the thick-oxide NWell-tie rule. The enclosure of hv P+ Activ is NW.c1.
+     - costs quality
+     - The template uses NW.c1 for the hv pmos and NW.e1 for the hv ntap1.
+     - ``zarva-lift rules check`` (rows NW.c1 and NW.e1) and the drc check of ``signoff run``.
+
+Findings made while building step 1
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 28 10 22 18
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - Faults were built with the installed sources
+     - ``pip install -e .`` points the ``zarva-lift`` command at one checkout. signoff patches a copy of the project and runs the fault's build there, so the copy drew the unpatched cell and hv_pulldown_contact was not caught.
+     - blocks the mission
+     - ``zarva-lift`` re-runs itself with the sources under its working folder whenever they are not the ones it imported.
+     - tests/test_cli.py (the copy's changed sources are used) and the faults check of ``signoff run``.
+   * - 16
+     - rule_nudged_table matched without the fault
+     - ``rules check`` prints a row for every rule, so the text ``Gat.a3`` appears on a clean run too, and signoff refused the entry.
+     - costs quality
+     - The summary line names the rules that differ (``rules differ: Gat.a3``), and the fault entry expects that text.
+     - The faults check of ``signoff run``.
+
+Cases of the second review
+--------------------------
+
+These cases were raised by reading the plan and the specification. Each is recorded here as it applies to the plan. Parts that are not built yet stay on the pending list under their cell or block row (cell:zs_isolo_1, cell:zs_lsupen_1, cell:zs_lsdfrbp_1, block:cfgreg), because signoff's lock check accepts no new pending row other than a 'tool:' row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 10 20 14
+
+   * - case
+     - finding
+     - failing case
+     - severity
+     - rule for the part
+     - state
+   * - 1
+     - Releasing ISO clocks the lifted register
+     - CS_N idles high and zs_isolo_1 can only clamp low. When ISO falls after core off, the clamped load clock rises and every flip-flop takes the shift register's contents, so BIAS changes with no SPI frame.
+     - breaks a requirement
+     - The load clock that passes zs_isolo_1 must be low in the idle state, so that releasing ISO makes no rising edge. One way is to AND CS_N with a core flag that reset clears and the first SCK edge of a frame sets. cfgreg must carry a bench row that keeps BIAS through ISO, core off and release.
+     - not built yet (step 4)
+   * - 2
+     - Core off loses the register's state through RESET_B
+     - If RESET_B passes zs_isolo_1 it is clamped active low and clears the register before VDD falls. If it is not clamped, the core's power-on reset clears it when VDD returns.
+     - breaks a requirement
+     - The register's reset must be held inactive by ISO (invert, clamp with zs_isolo_1, invert again on VDDH) and kept apart from the core's own reset. A retention bench must hold Q at 0 and at 1 through VDD off and on.
+     - not built yet (steps 4 and 5)
+   * - 3
+     - READY's two shifters cannot be chained
+     - zs_lsup_1's A input drives an lv inverter. Either order of zs_lsupen_1 and zs_lsup_1 puts a VDDH-level X on that lv gate, which the models do not flag.
+     - breaks a requirement
+     - A of zs_lsup_1 and of zs_lsupen_1 must be driven only from VDD-level signals. Join the two outputs on the VDDH side (zs_hvisolo_1) and take EN from a VDDH-side signal that is low while VDD is off.
+     - not built yet (steps 2 and 4). The rule is stated in the cells page for zs_lsup_1.
+   * - 4
+     - No corner pairs low VDD with high VDDH and cold
+     - An up-shifter flips only when an hv nmos driven from VDD beats a keeper on VDDH. At ss, 1.08 V, 3.6 V and -40 C the keeper is strongest against the weakest pull-down.
+     - breaks a requirement
+     - zs_lsup_1 is sized to write with margin there (keeper limit 2.11 times at that case against 2.62 times at ss, from the sizing study in the cells page). The project's own rows lsup_swing_high_skew and lsup_swing_low_skew run the swing bench on the extracted cell at ss with temp -40 and vddh 3.6. The limits file is locked, so no corner was added to it. Every later up-shifter and level-shifting flip-flop must have the same pair of rows.
+     - fixed for zs_lsup_1
+   * - 5
+     - The slow-clock bench misses false capture on a slow falling edge
+     - A first inverter that switches above the NAND's threshold widens the pulse at a slow rising edge, and a slow falling edge then gives a second pulse that writes the latch.
+     - breaks a requirement
+     - Each slow-clock run must change D while CLK is high and then apply a falling edge of the same transition, for both data values, and count any change of Q as a failure.
+     - not built yet (step 5)
