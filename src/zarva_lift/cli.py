@@ -54,6 +54,7 @@ def cmd_views(args):
     built = Path("build/lef")
     if not built.is_dir():
         raise UsageError("build/lef is missing; run zarva-lift draw all first")
+    Path("lef").mkdir(exist_ok=True)
     copied = 0
     for path in sorted(built.glob("*.lef")):
         shutil.copyfile(path, Path("lef") / path.name)
@@ -63,6 +64,7 @@ def cmd_views(args):
 
 
 def cmd_verify(args):
+    import shutil
     import subprocess
     import tomllib
 
@@ -79,6 +81,8 @@ def cmd_verify(args):
     for corner in wanted:
         if corner not in names:
             raise UsageError(f"unknown corner {corner}; the configuration has {', '.join(sorted(names))}")
+    if shutil.which("signoff") is None:
+        raise UsageError("signoff is not on PATH")
     return subprocess.call(["signoff", "run", str(config)])
 
 
@@ -124,9 +128,13 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     use_project_sources(argv)
     args = build_parser().parse_args(argv)
+    from .lef import LefError
+    from .rules import RuleError
+    from .template import TemplateError
+
     try:
         return args.func(args)
-    except UsageError as error:
+    except (UsageError, LefError, RuleError, TemplateError) as error:
         print(f"zarva-lift: {error}", file=sys.stderr)
         return 2
 

@@ -39,8 +39,8 @@ def site_lef():
     )
 
 
-def um(value):
-    text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+def um(value, dbu):
+    text = f"{value * dbu:.3f}".rstrip("0").rstrip(".")
     return "0" if text in ("-0", "") else text
 
 
@@ -54,13 +54,21 @@ def rects(region):
     return sorted(boxes, key=lambda b: (b.bottom, b.left))
 
 
-def rect_lines(region, indent):
-    return [f"{indent}RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rects(region)]
+def rect_lines(region, indent, dbu):
+    return [
+        f"{indent}RECT {um(b.left, dbu)} {um(b.bottom, dbu)} {um(b.right, dbu)} {um(b.top, dbu)} ;"
+        for b in rects(region)
+    ]
 
 
 def read_cell(gds, name):
+    if not Path(gds).is_file():
+        raise LefError(f"{gds} is missing")
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"{gds} cannot be read: {error}") from None
     cell = layout.cell(name)
     if cell is None:
         raise LefError(f"{gds} has no cell {name}")
@@ -69,6 +77,7 @@ def read_cell(gds, name):
 
 def cell_lef(gds, name):
     layout, cell = read_cell(gds, name)
+    dbu = layout.dbu
 
     def region(layer):
         index = layout.find_layer(*LAYERS[layer])
@@ -79,8 +88,10 @@ def cell_lef(gds, name):
         raise LefError(f"{name} has no prBoundary")
     if boundary.left != 0 or boundary.bottom != 0:
         raise LefError(f"{name} boundary does not start at the origin")
-    if boundary.width() % round(SITE_WIDTH * 1000) or boundary.height() != round(HEIGHT * 1000):
-        raise LefError(f"{name} boundary {boundary} is not whole zs_dh sites")
+    width, height = boundary.width() * dbu, boundary.height() * dbu
+    sites = round(width / SITE_WIDTH)
+    if sites < 1 or abs(width - sites * SITE_WIDTH) > dbu / 2 or abs(height - HEIGHT) > dbu / 2:
+        raise LefError(f"{name} boundary {width:.3f} by {height:.3f} um is not whole zs_dh sites")
 
     pins = {}
     for metal in METALS:
@@ -109,7 +120,7 @@ def cell_lef(gds, name):
         "  CLASS CORE ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {name} 0 0 ;",
-        f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;",
+        f"  SIZE {um(boundary.width(), dbu)} BY {um(boundary.height(), dbu)} ;",
         "  SYMMETRY X ;",
         "  SITE zs_dh ;",
     ]
@@ -122,7 +133,7 @@ def cell_lef(gds, name):
         for metal in METALS:
             if metal in pins[pin]:
                 lines.append(f"      LAYER {metal} ;")
-                lines += rect_lines(pins[pin][metal].merged(), "        ")
+                lines += rect_lines(pins[pin][metal].merged(), "        ", dbu)
         lines += ["    END", f"  END {pin}"]
 
     lines.append("  OBS")
@@ -133,7 +144,7 @@ def cell_lef(gds, name):
         rest = region(metal) - covered
         if not rest.is_empty():
             lines.append(f"    LAYER {metal} ;")
-            lines += rect_lines(rest.merged(), "      ")
+            lines += rect_lines(rest.merged(), "      ", dbu)
     lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
     return header(f"{GENERATOR} {name}") + "\n".join(lines)
 

@@ -98,12 +98,12 @@ class Template:
         left, right = self.hv_nwell
         problems = []
         if left - self.lv_nwell_right < rule("NW.b1") - 1e-9:
-            problems.append(f"hv NWell at x = {left} is closer than NW.b1 to the lv band ending at {self.lv_nwell_right}")
+            problems.append(f"hv NWell at x = {left:.3f} is closer than NW.b1 to the lv band ending at {self.lv_nwell_right:.3f}")
         neighbour = self.width - BAND_OVERHANG
         if neighbour - right < rule("NW.b1") - 1e-9:
-            problems.append(f"hv NWell ending at x = {right} is closer than NW.b1 to the neighbour's band at {neighbour}")
+            problems.append(f"hv NWell ending at x = {right:.3f} is closer than NW.b1 to the neighbour's band at {neighbour:.3f}")
         if self.tgo_right > self.width - rule("TGO.b"):
-            problems.append(f"ThickGateOx ends at {self.tgo_right}, closer than TGO.b to the right edge")
+            problems.append(f"ThickGateOx ends at {self.tgo_right:.3f}, closer than TGO.b to the right edge")
         if problems:
             raise TemplateError("; ".join(problems))
 
