@@ -30,7 +30,7 @@ def contact_count(span):
     return max(0, math.floor((usable + space) / (size + space) + 1e-9))
 
 
-def contact_row(canvas, along, centre, start, end, horizontal):
+def contact_row(canvas, centre, start, end, horizontal):
     """Contacts centred on `centre` across the row, spread between start and end."""
     size, space = rule("Cnt.a"), rule("Cnt.b")
     count = contact_count(end - start)
@@ -95,7 +95,7 @@ class Stack:
                 centre = high - rule("Cnt.c") - rule("Cnt.a") / 2
             else:
                 centre = (low + high) / 2
-            contacts = contact_row(canvas, None, centre, across0, across0 + self.width, self.horizontal)
+            contacts = contact_row(canvas, centre, across0, across0 + self.width, self.horizontal)
             first, last = contacts[0], contacts[-1]
             cap = rule("M1.c1")
             if self.horizontal:

@@ -1,16 +1,3 @@
-"""Rule table for IHP SG13G2 and the check of the table against the kit.
-
-The drawing code reads values with rule(name). The kit keeps its values in
-two places under libs.tech/klayout/tech/drc/rule_decks:
-
-- sg13g2_tech_default.json, top key "drc_rules": Gat.a1 is stored as Gat_a1,
-  Metal2 to Metal5 share the keys Mn_* and Via2 to Via4 share Vn_*.
-- sg13g2_maximal.drc: each rule is written as .output("Gat.a3", "... = 0.45");
-  the value is the number after the last "=" of the description.
-
-check() compares every table entry with every kit source that has it.
-"""
-
 import json
 import math
 import re
@@ -22,31 +9,27 @@ DECK_DIR = Path("libs.tech/klayout/tech/drc/rule_decks")
 JSON_FILE = "sg13g2_tech_default.json"
 MAXIMAL_FILE = "sg13g2_maximal.drc"
 
-# Largest difference between the table and the kit that still passes, in um.
 TOLERANCE = 0.001
-# Float noise allowance, so that 0.211 - 0.21 counts as exactly 1 nm.
+# float noise, so that 0.211 - 0.21 counts as exactly 1 nm
 EPSILON = 1e-9
 
 UNITS = ("um", "um2", "count")
 
-# Name of the single row that check() returns when the kit cannot be read.
 KIT_ROW = "kit"
 
 
 class RuleError(KeyError):
-    """A rule that the table does not have, or a flag rule asked for a value."""
-
     def __str__(self):
         return str(self.args[0]) if self.args else ""
 
 
 class KitError(Exception):
-    """A kit file that is missing or cannot be read."""
+    pass
 
 
 class Rule(NamedTuple):
-    value: object  # float or int, or None for a flag rule
-    unit: object  # "um", "um2" or "count", or None for a flag rule
+    value: object
+    unit: object
     text: str
 
 
@@ -129,7 +112,6 @@ RULES = {
 
 
 def rule(name):
-    """Return the value of a rule in um (um2 for area rules)."""
     entry = RULES.get(name)
     if entry is None:
         raise RuleError(f"rule {name!r} is not in the rule table")
@@ -138,18 +120,13 @@ def rule(name):
     return float(entry[0])
 
 
-# ---------------------------------------------------------------- kit reading
-
 NAME_RE = re.compile(r"[A-Za-z][A-Za-z0-9]*(\.[A-Za-z0-9_]+)+")
 NUMBER_RE = re.compile(r"[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?")
-# .output("Gat.a3", "Min. GatPoly width ... = 0.45") in the maximal deck.
 MAXIMAL_OUTPUT_RE = re.compile(r'\.output\(\s*"([^"\n]+)"\s*,\s*"([^"\n]*)"\s*\)')
-# output('Gat.a1', ...) or output("Gat.a1", ...) in any rule deck.
 ANY_OUTPUT_RE = re.compile(r"""\boutput\(\s*(['"])([^'"\n]+)\1""")
 
 
 def json_keys(name):
-    """The JSON keys that may hold a rule: Gat.a1 -> Gat_a1, M2.a -> M2_a and Mn_a."""
     layer, _, rest = name.partition(".")
     rest = rest.replace(".", "_")
     keys = [f"{layer}_{rest}"]
@@ -161,11 +138,7 @@ def json_keys(name):
 
 
 def deck_value(text):
-    """The number after the last '=' of a maximal deck description.
-
-    Returns (value, problem): (None, None) when the description has no '='
-    (a flag rule), (None, problem) when the text after '=' is not a number.
-    """
+    """(value, problem) from the number after the last '=' of a description; a flag has neither."""
     if "=" not in text:
         return None, None
     tail = text.rsplit("=", 1)[1].strip()
@@ -184,14 +157,6 @@ def read_text(path):
 
 
 def load_kit(kit_root):
-    """Read the kit's rule values.
-
-    Returns a dict with
-      json:  {key: value} from the JSON "drc_rules" (values as stored),
-      deck:  {rule name: [description, ...]} from the maximal deck outputs,
-      named: {rule name: [file name, ...]} for every rule deck that outputs it.
-    Raises KitError when one of the two value files is missing or garbled.
-    """
     deck_dir = Path(kit_root) / DECK_DIR
     json_path = deck_dir / JSON_FILE
     maximal_path = deck_dir / MAXIMAL_FILE
@@ -211,7 +176,7 @@ def load_kit(kit_root):
     for match in MAXIMAL_OUTPUT_RE.finditer(text):
         deck.setdefault(match.group(1), []).append(match.group(2))
         named.setdefault(match.group(1), []).append(MAXIMAL_FILE)
-    # Every .output( call must be one we read; a skipped one could hide a value.
+    # a call the pattern misses could hide a value, so every .output( must parse
     calls = [m.start() for m in re.finditer(r"\.output\(", text)]
     parsed = {m.start() for m in MAXIMAL_OUTPUT_RE.finditer(text)}
     for start in calls:
@@ -222,8 +187,7 @@ def load_kit(kit_root):
     if not deck:
         raise KitError(f"kit file has no .output rules: {maximal_path}")
 
-    # The other rule decks (feol/, beol/, ...) only name rules; their values
-    # come from the JSON. They are read for flag rules.
+    # the other decks take their values from the JSON and only name their rules
     for path in sorted(deck_dir.rglob("*.drc")):
         if path == maximal_path:
             continue
@@ -234,10 +198,7 @@ def load_kit(kit_root):
     return {"json": json_rules, "deck": deck, "named": named}
 
 
-# ---------------------------------------------------------------- checking
-
 def table_problem(name, entry):
-    """Why a table entry is garbled, or None when it is well formed."""
     if not isinstance(name, str) or not NAME_RE.fullmatch(name):
         return f"bad table entry: name {name!r} is not a kit rule name such as Gat.a3"
     if not isinstance(entry, tuple) or len(entry) != 3:
@@ -263,7 +224,6 @@ def table_problem(name, entry):
 
 
 def kit_values(name, kit):
-    """The kit's values for a rule: ([(source, value)], [problem])."""
     found = []
     problems = []
     for key in json_keys(name):
@@ -287,7 +247,6 @@ def kit_values(name, kit):
 
 
 def check_entry(name, entry, kit):
-    """One row (name, table value, kit value, verdict)."""
     problem = table_problem(name, entry)
     if problem:
         shown = entry[0] if isinstance(entry, tuple) and entry else entry
@@ -318,11 +277,9 @@ def check_entry(name, entry, kit):
 
 
 def check(kit_root, table=None):
-    """Compare the table with the kit. Returns (rows, ok).
+    """(rows, ok), a row being (name, table value, kit value, verdict).
 
-    A row is (name, table value, kit value, verdict); the verdict is "pass" or
-    "FAIL: reason". When a kit file is missing or garbled, rows is a single
-    FAIL row named KIT_ROW and ok is False.
+    An unreadable kit gives one FAIL row named KIT_ROW.
     """
     if table is None:
         table = RULES
@@ -338,7 +295,6 @@ def check(kit_root, table=None):
 
 
 def format_rows(rows):
-    """One line a rule (name, table value, kit value, verdict), then a summary."""
     if len(rows) == 1 and rows[0][0] == KIT_ROW:
         return f"rules check {rows[0][3]}"
 

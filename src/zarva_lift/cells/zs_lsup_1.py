@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from ..devices import Stack, contact_row, poly_contact, via1
 from ..geometry import Box, Canvas, snap, snap_up
 from ..rules import rule
-from ..template import BAND, BAND_OVERHANG, HEIGHT, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, Template, hv_activ_bottom
+from ..template import BAND, BAND_OVERHANG, HEIGHT, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TAP_HALF, Template, hv_activ_bottom
 
 
 @dataclass
@@ -33,16 +33,6 @@ def gate_contact(canvas, x, gate, above):
     return pad
 
 
-def strap(canvas, x0, y0, x1, y1):
-    """A Metal1 wire at least M1.a wide between two points' spans."""
-    width = rule("M1.a")
-    if x1 - x0 < width:
-        x1 = x0 + width
-    if y1 - y0 < width:
-        y1 = y0 + width
-    return canvas.rect("Metal1", x0, y0, x1, y1)
-
-
 def draw(sizes=None, name="zs_lsup_1"):
     sizes = sizes or Sizes()
     canvas = Canvas(name)
@@ -54,6 +44,9 @@ def draw(sizes=None, name="zs_lsup_1"):
     # lv input inverter, gates vertical as in the kit's rows
     lv_left = 0.20
     lv_nmos_bottom = 0.50
+    line_width = rule("Gat.a") + 0.05
+    if lv_nmos_bottom < TAP_HALF + 2 * rule("Gat.d") + line_width:
+        raise ValueError("the lv nmos leaves no room for the A line under it")
     lv_pmos_bottom = snap_up(BAND[0] + rule("NW.c"))
     nmos = Stack("lv_nmos", (lv_left, lv_nmos_bottom), sizes.lv_nmos, ["A"]).place(canvas)
     pmos = Stack("lv_pmos", (lv_left, lv_pmos_bottom), sizes.lv_pmos, ["A"]).place(canvas)
@@ -88,7 +81,7 @@ def draw(sizes=None, name="zs_lsup_1"):
     ntap_bottom = snap_up(frame.hv_nwell_bottom + rule("NW.e1"))
     tap_height = 2 * rule("Cnt.c") + rule("Cnt.a")
     ntap = canvas.rect("Activ", hv_left, ntap_bottom, hv_right, ntap_bottom + tap_height)
-    tap_contacts = contact_row(canvas, None, ntap.cy, ntap.x0, ntap.x1, True)
+    tap_contacts = contact_row(canvas, ntap.cy, ntap.x0, ntap.x1, True)
     tap_metal = canvas.rect("Metal1", tap_contacts[0].x0 - rule("M1.c1"), tap_contacts[0].y0, tap_contacts[-1].x1 + rule("M1.c1"), tap_contacts[0].y1)
     keeper_bottom = snap_up(ntap.y1 + rule("pSD.d1") + max(rule("pSD.c"), rule("pSD.i1") - rule("Cnt.f") - rule("Cnt.a") - rule("Cnt.c")))
     keeper = Stack("hv_pmos", (hv_left, keeper_bottom), sizes.keeper, ["NA", "NB"], horizontal=True).place(canvas)
@@ -125,7 +118,7 @@ def draw(sizes=None, name="zs_lsup_1"):
     canvas.rect("GatPoly", pad.x0, pad.y0, lv_gate.x1, pad.y1)
     canvas.pin("Metal1", "A", Box(min(0.15, a_metal.x0), a_metal.y0, a_metal.x1, a_metal.y1))
     line_top = snap(min(nmos.activ.y0, pulldown.activ.y0) - rule("Gat.d"))
-    line_bottom = snap(line_top - rule("Gat.a") - 0.05)
+    line_bottom = snap(line_top - line_width)
     canvas.rect("GatPoly", lv_gate.x0, line_bottom, gate_a.x1, line_top)
     canvas.rect("GatPoly", gate_a.x0, line_bottom, gate_a.x1, gate_a.y0 + 0.01)
 
