@@ -42,7 +42,7 @@ The delay testbench is checked in tests/test_benches.py against a stand-in cell 
 Sign-off state
 --------------
 
-``signoff run signoff/zarva.toml`` ends in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for zs_lsup_1. routed, liberty, arcs and the spec rows of cells that are not drawn yet stay open on the pending list. The rule_nudged_layout fault (Gat.a3 set to 0.445 um in the rule table, layout redrawn) is caught by signoff's drc check, which runs the kit's extra rules from sg13g2_maximal.drc and reports Gat.a3 at three hv nmos gates.
+``signoff run signoff/zarva.toml`` ends in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for zs_lsup_1. routed, liberty, arcs and the spec rows of cells that are not drawn yet stay open on the pending list. The rule_nudged_layout fault (Gat.a3 set to 0.445 um in the rule table, layout redrawn) is caught by signoff's drc check, which runs the kit's extra rules from sg13g2_maximal.drc and reports Gat.a3 at the three hv nmos gates. The fault run stops at that check. In a separate copy with the same patch, ``signoff run signoff/zarva.toml --only lvs`` also failed, because the three hv nmos have L = 0.445 um in the layout against 0.45 um in the CDL. The fault entry names drc, the check that reports the rule itself.
 
 CI time
 -------
