@@ -129,7 +129,7 @@ NB crosses from the pull-down to the keeper and the output gate on a Metal2 spin
 Sizing
 ~~~~~~
 
-The sizes were chosen by simulation of the schematic in ngspice with ``python -m zarva_lift.char.sizing``, at 100 ps input transition (20 to 80 %) into 10 fF. Delay is measured from A at half of VDD to X at half of VDDH, and slew from 20 to 80 % of VDDH. The figures below are schematic-level figures from that script and not extracted ones. The extracted figures are given in Results, section zs_lsup_1 against the kit's level shifter.
+The sizes were chosen by simulation of the schematic in ngspice with ``python -m zarva_lift.char.sizing``, at 100 ps input transition (20 to 80 %) into 10 fF. Delay is measured from A at half of VDD to X at half of VDDH, and slew from 20 to 80 % of VDDH. Each device is one finger, as drawn. The figures below are schematic-level figures from that script and not extracted ones. The extracted figures are given in Results, section zs_lsup_1 against the kit's level shifter.
 
 .. list-table::
    :header-rows: 1
@@ -149,41 +149,51 @@ The sizes were chosen by simulation of the schematic in ngspice with ``python -m
      - 1.08
      - 3.0
      - 125
-     - 682
-     - 777
-     - 194
-     - 147
-     - 2.62x
+     - 709
+     - 836
+     - 206
+     - 152
+     - 2.65x
    * - tt
      - tt
      - 1.2
      - 3.3
      - 25
-     - 315
-     - 416
-     - 110
-     - 96
+     - 320
+     - 443
+     - 113
+     - 99
      - not run
    * - skew
      - ss
      - 1.08
      - 3.6
      - -40
-     - 610
-     - 647
-     - 125
+     - 619
+     - 675
+     - 129
+     - 99
+     - 2.18x
+   * - skew_sf
+     - sf
+     - 1.08
+     - 3.6
+     - -40
+     - 628
+     - 653
      - 97
-     - 2.11x
+     - 84
+     - 1.92x
 
-The keeper limit is the write margin. It is the largest keeper width, as a multiple of the chosen 0.3 um, at which X still reaches within 10 % of its rail 9.9 ns after each input edge. It is found by an 8-step geometric bisection between 1x and 16x.
+The keeper limit is the write margin. It is the largest keeper width, as a multiple of the chosen 0.3 um, at which X still reaches within 10 % of its rail 9.9 ns after each input edge. It is found by an 8-step geometric bisection between 1x and 16x. The same script gives the kit's sg13g2_LevelUp, from the kit's schematic netlist, 2.13x at ss, 1.68x at skew and 1.51x at skew_sf.
 
-An up-shifter writes worst when its pull-downs are weakest against its keeper. This is the skew corner, with ss devices, the low core supply on the pull-down gates and the high VDDH on the keeper, at -40 C. The cell is sized to pass there as well as at ss. The worst write case found was sf devices at the same supplies and temperature, with a keeper limit of 1.87x. This corner is not among the script's own corners. It was run by calling the script's keeper_limit with mos_sf added to its corner table.
+An up-shifter writes worst when its pull-downs are weakest against its keeper. That is the skew case, with slow nmos, the low core supply on the pull-down gates and the high VDDH on the keeper, at -40 C, and worse still with sf devices, where the keeper pmos is fast. The cell is sized to keep more than 1.5x there. The sign-off configuration carries the skew case as its own rows (lsup_swing_high_skew and lsup_swing_low_skew) on the extracted cell, because the locked corners have no such corner.
 
-The sizes and their reasons follow. The alternatives were compared with ``python -m zarva_lift.char.sizing --sweep core``, ``--sweep output`` and ``--sweep input``.
+The sizes and their reasons follow. The alternatives were compared with ``python -m zarva_lift.char.sizing --sweep core``, ``--sweep output`` and ``--sweep input``, which report ss and skew.
 
-* Pull-downs, 2.4 um. This is the smallest width with clear margin. At 2.0 um in one finger the keeper limit is 1.76x at skew and the ss fall delay about 950 ps. At 1.5 um the limit drops to 1.24x at skew, which is too little, and the ss fall delay rises to 1565 ps. 3.0 um only brings the worst edge from 777 to 724 ps.
-* Keepers, 0.3 um. This is the minimum contacted width. Every wider keeper was slower and had less margin.
-* Output inverter, nmos 0.8 um and pmos 1.2 um. A larger output pmos slows the fall edge because its gate loads NB. With a 0.8 um pmos the worst edge is 44 ps faster, but the X rise slew at ss grows to about 236 ps. 1.2 um was chosen to balance the rise and fall slews. The sweep does not print slews, and this slew comes from the script's simulate function run at ss with that pmos.
-* Input inverter, nmos 0.3 um and pmos 1.0 um. The pmos sets the fall edge, and widening it from 0.42 to 1.0 um cut the ss fall delay from 879 to 777 ps. The nmos hardly matters and is kept at 0.3 um.
+* Pull-downs, 2.4 um in one finger. At 2.0 um the keeper limit at skew is 1.76x and the ss fall delay 948 ps. At 1.5 um the limit drops to 1.24x and the fall delay to 1565 ps, which is too little. At 2.4 um the limit is 2.18x and the fall 836 ps. The lower row holds at most about 2.5 um in one finger between the A_N contact and the VDD rail, and 2.5 um gains only 13 ps. Two fingers of 1.2 um would be 59 ps faster on the fall edge, because each drain has less junction, but the pair would no longer share one Activ with its gates reachable from the lv column.
+* Keepers, 0.3 um. This is the minimum contacted width. Each wider keeper was slower and had less margin (0.35 um gives 892 ps and 1.87x at skew, 0.40 um 994 ps and 1.65x).
+* Output inverter, nmos 0.8 um and pmos 1.2 um. A larger output pmos slows the fall edge because its gate loads NB. With a 0.8 um pmos the fall edge is 44 ps faster, but the X rise slew at ss grows from 206 to 243 ps. 1.2 um was chosen to keep the rise slew near the kit cell's (204 ps at ss).
+* Input inverter, nmos 0.3 um and pmos 1.0 um. The pmos sets the fall edge, and widening it from 0.42 to 1.0 um cuts the ss fall delay from 947 to 836 ps. The nmos hardly matters and is kept at 0.3 um.
 
-The script models each pull-down as one finger of 2.4 um, as the CDL netlist and the layout have it. Its netlist has no parasitics, so the extracted figures are the ones that sign-off uses.
+The slews of the output choice come from the script's simulate function run at ss with each pmos width, because the sweeps print delays and limits only. The script's netlist has no parasitics, so the extracted figures are the ones that sign-off uses.

@@ -164,7 +164,7 @@ These cases were raised by reading the plan and the specification. Each is recor
      - No corner pairs low VDD with high VDDH and cold
      - An up-shifter flips only when an hv nmos driven from VDD beats a keeper on VDDH. At ss, 1.08 V, 3.6 V and -40 C the keeper is strongest against the weakest pull-down.
      - breaks a requirement
-     - zs_lsup_1 is sized to write with margin there (keeper limit 2.11 times at that case against 2.62 times at ss, from the sizing study in the cells page). The project's own rows lsup_swing_high_skew and lsup_swing_low_skew run the swing bench on the extracted cell at ss with temp -40 and vddh 3.6. The limits file is locked, so no corner was added to it. Every later up-shifter and level-shifting flip-flop must have the same pair of rows.
+     - zs_lsup_1 is sized to write with margin there. The sizing study in the cells page gives a keeper limit of 2.18 times at that case and 1.92 times with sf devices, against 2.65 times at ss. The project's own rows lsup_swing_high_skew and lsup_swing_low_skew run the swing bench on the extracted cell at ss with temp -40 and vddh 3.6. The limits file is locked, so no corner was added to it. Every later up-shifter and level-shifting flip-flop must have the same pair of rows.
      - fixed for zs_lsup_1
    * - 5
      - The slow-clock bench misses false capture on a slow falling edge

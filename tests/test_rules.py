@@ -233,7 +233,7 @@ def test_cli_real_kit(kit):
 
 def test_cli_nokit():
     done = subprocess.run([zarva_lift(), "rules", "check", "--kit", "nokit"], capture_output=True, text=True)
-    assert done.returncode != 0
+    assert done.returncode == 1
     output = (done.stdout + done.stderr).strip().splitlines()
     assert len(output) == 1 and "nokit" in output[0], output
 

@@ -20,7 +20,11 @@ def kit_root(kit):
 def cmd_rules(args):
     from . import rules
 
-    root = kit_root(args.kit)
+    try:
+        root = kit_root(args.kit)
+    except UsageError as error:
+        print(f"rules check FAIL: {error}")
+        return 1
     rows, ok = rules.check(root)
     print(rules.format_rows(rows))
     return 0 if ok else 1

@@ -19,7 +19,9 @@ CORNERS = {
     "ss": {"process": "mos_ss", "vdd": 1.08, "vddh": 3.0, "temp": 125},
     "tt": {"process": "mos_tt", "vdd": 1.2, "vddh": 3.3, "temp": 25},
     "skew": {"process": "mos_ss", "vdd": 1.08, "vddh": 3.6, "temp": -40},
+    "skew_sf": {"process": "mos_sf", "vdd": 1.08, "vddh": 3.6, "temp": -40},
 }
+WRITE_CORNERS = ("ss", "skew", "skew_sf")
 
 # total width in um, fingers
 SIZES = {
@@ -184,7 +186,7 @@ def report(sizes):
     with ThreadPoolExecutor(JOBS) as pool:
         results = pool.map(lambda run: simulate(designs[run[0]](1.0), *run), runs)
         margins = pool.map(lambda run: keeper_limit(designs[run[0]], *run),
-                           [(cell, corner) for cell in designs for corner in ("ss", "skew")])
+                           [(cell, corner) for cell in designs for corner in WRITE_CORNERS])
         results, margins = list(results), list(margins)
 
     for role, (width, fingers) in sizes.items():
@@ -197,7 +199,7 @@ def report(sizes):
               f"{result['high_gap_mv']:12.3f} {result['low_mv']:7.3f}  {result['writes']}")
     print()
     print("cell            corner  keeper_limit (times the drawn keeper W)")
-    pairs = [(cell, corner) for cell in designs for corner in ("ss", "skew")]
+    pairs = [(cell, corner) for cell in designs for corner in WRITE_CORNERS]
     for (cell, corner), margin in zip(pairs, margins):
         print(f"{cell:15} {corner:6} {margin:6.2f}")
 
@@ -242,7 +244,7 @@ def main():
         bench(args.bench, args.corner, SIZES)
     elif args.sweep == "core":
         sweep(SIZES, {
-            "pull_down": [(1.5, 1), (2.0, 1), (2.4, 2), (2.6, 2), (3.0, 2), (4.0, 2)],
+            "pull_down": [(1.5, 1), (2.0, 1), (2.2, 1), (2.4, 1), (2.5, 1), (2.4, 2), (3.0, 2)],
             "keeper": [(0.3, 1), (0.35, 1), (0.4, 1)],
         })
     elif args.sweep == "output":
