@@ -3,7 +3,7 @@ Double-height template
 
 Every zs cell is 7.56 um high, which is two 3.78 um rows of the kit, and a whole number of 0.48 um sites wide. The cells declare SITE zs_dh (CLASS CORE, 0.48 by 7.56 um, SYMMETRY Y) in lef/zs_dh_site.lef. A zs_dh row starts on an even CoreSite row. Those rows are R0, so the bottom rail of a zs cell is VSS, the middle rail VDD and the top rail VSS again.
 
-A cell may be flipped about the x axis (MX), which leaves its rails in place. A cell in a VDDH column must not be mirrored about the y axis. The cells of a column are placed so that their VDDH tracks line up into one Metal2 trunk, and mirroring about the y axis would move a track from x to the cell width minus x.
+A cell may be flipped about the x axis (MX), which leaves its rails in place. A cell in a VDDH column must not be mirrored about the y axis. The cells of a column are placed so that their VDDH tracks line up into one Metal2 trunk, and mirroring about the y axis would move a track from x to the cell width minus x. The cells' LEF therefore declares SYMMETRY X only.
 
 The figures on this page are those of zs_lsup_1 (19 sites, 9.12 by 7.56 um), read from build/gds/zs_lsup_1.gds after ``zarva-lift draw all``. Each edge is fixed by the kit's row pattern or computed from the rule table. Another cell has the same rules behind its edges but its own x coordinates.
 
