@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from .geometry import Box, Canvas, snap, snap_up
+from .geometry import Box, Canvas, snap_up
 from .rules import rule
 
 SITE_WIDTH = 0.48
@@ -141,11 +141,10 @@ class Template:
         canvas.rect("ThickGateOx", self.tgo_left, self.tgo_bottom, self.tgo_right, self.tgo_top)
 
     def tap_contacts(self, canvas, x0, x1, y):
-        size, space = rule("Cnt.a"), rule("Cnt.b")
-        pitch = SITE_WIDTH
-        count = int((x1 - x0 - size) // pitch) + 1
+        size = rule("Cnt.a")
+        count = int((x1 - x0 - size) // SITE_WIDTH) + 1
         for index in range(count):
-            x = x0 + pitch / 3 + index * pitch
+            x = x0 + SITE_WIDTH / 3 + index * SITE_WIDTH
             if x + size > x1 - rule("Cnt.c"):
                 break
             canvas.rect("Cont", x, y - size / 2, x + size, y + size / 2)

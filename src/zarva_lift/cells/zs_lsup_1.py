@@ -37,7 +37,6 @@ def draw(sizes=None, name="zs_lsup_1"):
     sizes = sizes or Sizes()
     canvas = Canvas(name)
     m1_space = rule("M1.b")
-    m1_width = rule("M1.a")
     rail_clear = RAIL_HALF + m1_space
     via_half = rule("V1.a") / 2 + rule("V1.c1")
 
