@@ -53,6 +53,6 @@ CI time
    * - step
      - time (s)
    * - whole ``.ci/run``
-     - 55
+     - 47
 
-Measured once on a clean clone with an empty HOME, as ``taskset -c 0,1 bash .ci/run`` on a machine with 8 cores limited to 2 by taskset, at commit 2819adf. The run includes apt and pip installs, pytest, ``zarva-lift rules check``, ``zarva-lift draw all`` and the whole ``signoff run signoff/zarva.toml``.
+Measured once on a clean clone with an empty HOME, as ``taskset -c 0,1 bash .ci/run`` on a machine with 8 cores limited to 2 by taskset, at commit 3dee3c5 (96 pytest tests, 5 s of it). The run includes apt and pip installs, pytest, ``zarva-lift rules check``, ``zarva-lift draw all`` and the whole ``signoff run signoff/zarva.toml``.
