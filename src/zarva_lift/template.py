@@ -113,8 +113,8 @@ class Template:
         canvas.rect("prBoundary", 0, 0, width, HEIGHT)
 
         # supply rails
-        for y in (0, ROW_HEIGHT, HEIGHT):
-            canvas.rect("Metal1", 0, y - RAIL_HALF, width, y + RAIL_HALF)
+        for net, y in (("VSS", 0), ("VDD", ROW_HEIGHT), ("VSS", HEIGHT)):
+            canvas.pin("Metal1", net, Box(0, y - RAIL_HALF, width, y + RAIL_HALF))
 
         # wells
         canvas.rect("NWell", -BAND_OVERHANG, BAND[0], self.lv_nwell_right, BAND[1])

@@ -72,11 +72,10 @@ def draw(sizes=None, name="zs_lsup_1"):
     sites = math.ceil((hv_nwell_right + rule("NW.b1") + BAND_OVERHANG) / SITE_WIDTH - 1e-9)
     frame = Template(sites, lv_right, lv_gate.x1, (hv_nwell_left, hv_nwell_right), hv_right)
     frame.draw(canvas)
-    width = frame.width
     track = frame.vddh_track
     nb_x = snap((pulldown_right + hv_left) / 2)
 
-    # hv ntap, then keepers NB | A_K2 | VDDH | A_K1 | NA from the bottom
+    # hv ntap, then keepers NB | NA | VDDH | NB | NA from the bottom
     ntap_bottom = snap_up(frame.hv_nwell_bottom + rule("NW.e1"))
     tap_height = 2 * rule("Cnt.c") + rule("Cnt.a")
     ntap = canvas.rect("Activ", hv_left, ntap_bottom, hv_right, ntap_bottom + tap_height)
@@ -90,10 +89,13 @@ def draw(sizes=None, name="zs_lsup_1"):
         raise ValueError("keepers do not fit below the VDD rail")
 
     # output inverter: X | NB | VSS and X | NB | VDDH from the bottom, one gate for both
-    p_length = Stack("hv_pmos", (0, 0), 1, ["NB"]).length()
-    out_bottom = snap(min(frame.hv_nwell_top - rule("NW.c1") - p_length, frame.hv_activ_top - Stack("hv_nmos", (0, 0), 1, ["NB"]).length()))
-    out_n = Stack("hv_nmos", (pulldown_left, out_bottom), sizes.out_nmos, ["NB"], horizontal=True).place(canvas)
-    out_p = Stack("hv_pmos", (hv_left, out_bottom), sizes.out_pmos, ["NB"], horizontal=True).place(canvas)
+    out_n = Stack("hv_nmos", (pulldown_left, 0), sizes.out_nmos, ["NB"], horizontal=True)
+    out_p = Stack("hv_pmos", (hv_left, 0), sizes.out_pmos, ["NB"], horizontal=True)
+    out_bottom = snap(min(frame.hv_nwell_top - rule("NW.c1") - out_p.length(), frame.hv_activ_top - out_n.length()))
+    out_n.origin = (pulldown_left, out_bottom)
+    out_p.origin = (hv_left, out_bottom)
+    out_n.place(canvas)
+    out_p.place(canvas)
     n_gate, p_gate = out_n.gate_boxes[0], out_p.gate_boxes[0]
     canvas.rect("GatPoly", n_gate.x1 - 0.01, n_gate.y0, p_gate.x0 + 0.01, n_gate.y1)
     n_x, n_vss = out_n.regions
@@ -162,8 +164,5 @@ def draw(sizes=None, name="zs_lsup_1"):
         activ = device.activ
         canvas.rect("pSD", activ.x0 - rule("pSD.i1"), activ.y0 - rule("pSD.c"), activ.x1 + rule("pSD.i1"), activ.y1 + rule("pSD.c"))
 
-    # supply labels
-    for net, y in (("VSS", 0), ("VDD", ROW_HEIGHT), ("VSS", HEIGHT)):
-        canvas.pin("Metal1", net, Box(0, y - RAIL_HALF, width, y + RAIL_HALF))
     frame.vddh(canvas)
     return canvas
