@@ -1,4 +1,4 @@
-zs_lsup_1 settled output levels, 10 fF load
+zs_lsup_1 and zs_lsupen_1 settled output levels, 10 fF loads
 
 Xdut A X VDD VDDH VSS zs_lsup_1
 VDD VDD 0 {vdd}
@@ -7,6 +7,11 @@ VSS VSS 0 0
 CL X 0 10f
 VA A 0 PWL(0 0 1n 0 1.2n {vdd} 11n {vdd} 11.2n 0)
 
+* EN held high
+Xlsupen A_LSUPEN VDDH X_LSUPEN VDD VDDH VSS zs_lsupen_1
+CL_LSUPEN X_LSUPEN 0 10f
+VA_LSUPEN A_LSUPEN 0 PWL(0 0 1n 0 1.2n {vdd} 11n {vdd} 11.2n 0)
+
 .control
 set num_threads=1
 tran 1p 21n 0 10p
@@ -14,11 +19,18 @@ tran 1p 21n 0 10p
 meas tran x_high_v find v(x) at=10.9n
 meas tran x_low_v find v(x) at=20.9n
 meas tran vddh_v find v(vddh) at=10.9n
+meas tran lsupen_high_v find v(x_lsupen) at=10.9n
+meas tran lsupen_low_v find v(x_lsupen) at=20.9n
 
 let high_gap_mv = (vddh_v - x_high_v) * 1e3
 let low_mv = x_low_v * 1e3
 echo lsup_high_gap_mv = $&high_gap_mv
 echo lsup_low_mv = $&low_mv
+
+let lsupen_high_gap = (vddh_v - lsupen_high_v) * 1e3
+let lsupen_low = lsupen_low_v * 1e3
+echo lsupen_high_gap_mv = $&lsupen_high_gap
+echo lsupen_low_mv = $&lsupen_low
 .endc
 
 .end

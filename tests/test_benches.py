@@ -7,6 +7,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ".param vdd=1.08 vddh=3.0\n"
+VDDH = 3.0
+LSUP_PORTS = "A X VDD VDDH VSS"
+LSUPEN_PORTS = "A EN X VDD VDDH VSS"
 
 # a stand-in cell with known digital delays: the bench must report them by edge
 DELAY_CELL = """
@@ -20,15 +23,66 @@ adac [dd] [X] dac1
 .ends
 """
 
+# X = A & EN, with EN at VDDH level
+AND_CELL = """
+.subckt zs_lsupen_1 A EN X VDD VDDH VSS
+ainput [A] [ad] core
+.model core adc_bridge(in_low=0.539 in_high=0.541)
+aenable [EN] [ed] high
+.model high adc_bridge(in_low=1.49 in_high=1.51)
+aand [ad ed] dd gate
+.model gate d_and(rise_delay=100p fall_delay=100p)
+adac [dd] [X] level
+.model level dac_bridge(out_low={low} out_high={high} t_rise=10p t_fall=10p)
+{extra}
+.ends
+"""
+
+# the state is 1 after a ramp slower than 1 ms and stays unknown (-1) until shortly before the ramp is
+# measured. It sets X and steps the current drawn from VDDH. A negative conductance stands for a cell
+# that feeds VDDH, and a voltage on the inputs or VDD shows up in X.
+POWERUP_CELL = """
+.subckt {name} {ports}
+astart [VDDH] [start] start
+.model start adc_bridge(in_low=0.29 in_high=0.31)
+adone [VDDH] [done] done
+.model done adc_bridge(in_low=2.69 in_high=2.71)
+alate start late late
+.model late d_buffer(rise_delay=1m fall_delay=1m)
+aearly late early invert
+.model invert d_inverter
+afast done fast fast
+.model fast d_buffer(rise_delay=0.95m fall_delay=0.95m)
+aslow done slow slow
+.model slow d_buffer(rise_delay=1.95m fall_delay=1.95m)
+afastclock [early fast] fastclock both
+.model both d_and
+aclock [fastclock slow] clock either
+.model either d_or
+astore late clock NULL NULL stored NULL store
+.model store d_dff(ic=2)
+astate [stored] [state] unit
+.model unit dac_bridge(out_low=0 out_high=1 out_undef=-1 t_rise=1u t_fall=1u)
+BX X VSS V = {x_fast} + {x_step} * v(state) + {inputs}
+GDRAW VDDH VSS VDDH VSS {conductance}
+GSTEP VDDH VSS state 0 {step}
+{extra}
+.ends
+"""
+
+# ngspice aborts the transient when the square root turns negative, at the given time
+ABORT = "BABORT abort 0 V = sqrt({at} - time)\nRABORT abort 0 1"
+
 CELLS = {
-    "lsup_delay.sp": ("zs_lsup_1", "A X VDD VDDH VSS", "lsup"),
+    "lsup_delay.sp": ("zs_lsup_1", LSUP_PORTS, "lsup"),
+    "lsupen_delay.sp": ("zs_lsupen_1", LSUPEN_PORTS, "lsupen"),
     "levelup_delay.sp": ("sg13g2_LevelUp", "A VDDH X VDD VSS", "levelup"),
 }
 
 
-def run_bench(bench, cell, tmp_path):
+def run_bench(bench, cells, tmp_path):
     text = (ROOT / "benches" / bench).read_text().splitlines()
-    deck = "\n".join([text[0], PARAMS, cell] + text[1:]) + "\n"
+    deck = "\n".join([text[0], PARAMS, cells] + text[1:]) + "\n"
     path = tmp_path / "deck.sp"
     path.write_text(deck)
     if shutil.which("ngspice") is None:
@@ -38,12 +92,26 @@ def run_bench(bench, cell, tmp_path):
     for line in result.stdout.splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
     return figures
 
 
 def delay_cell(name, ports, rise, fall, low=0.0, high=3.0):
     return DELAY_CELL.format(name=name, ports=ports, rise=rise, fall=fall, low=low, high=high)
+
+
+def and_cell(low, high, extra=""):
+    return AND_CELL.format(low=low, high=high, extra=extra)
+
+
+def powerup_cell(name, ports, x_fast, x_slow, current_fast, current_slow, extra=""):
+    inputs = " + ".join(f"v({port})" for port in ports.split() if port in ("A", "EN", "VDD"))
+    return POWERUP_CELL.format(name=name, ports=ports, x_fast=x_fast, x_step=x_slow - x_fast, inputs=inputs,
+                               conductance=current_fast / VDDH, step=current_slow - current_fast, extra=extra)
+
+
+def abort_at(time):
+    return ABORT.format(at=time)
 
 
 @pytest.mark.parametrize("bench", sorted(CELLS))
@@ -53,20 +121,94 @@ def test_delay_bench_reports_each_edge(bench, rise, fall, tmp_path):
     figures = run_bench(bench, delay_cell(name, ports, rise, fall), tmp_path)
 
     # the buffer delay, plus half of the 10 ps output edge and about 1 ps of threshold crossing
-    assert figures[f"{prefix}_rise_ps"] == pytest.approx(rise * 1e12 + 6, abs=3)
-    assert figures[f"{prefix}_fall_ps"] == pytest.approx(fall * 1e12 + 6, abs=3)
+    assert figures[f"{prefix}_rise_ps"] == pytest.approx([rise * 1e12 + 6], abs=3)
+    assert figures[f"{prefix}_fall_ps"] == pytest.approx([fall * 1e12 + 6], abs=3)
 
 
 def test_delay_bench_prints_nothing_for_a_stuck_output(tmp_path):
-    stuck = delay_cell("zs_lsup_1", "A X VDD VDDH VSS", 300e-12, 300e-12, low=0.0, high=0.0)
+    stuck = delay_cell("zs_lsup_1", LSUP_PORTS, 300e-12, 300e-12, low=0.0, high=0.0)
     figures = run_bench("lsup_delay.sp", stuck, tmp_path)
     assert "lsup_rise_ps" not in figures
     assert "lsup_fall_ps" not in figures
 
 
-@pytest.mark.parametrize("low,high", [(0.003, 2.995), (0.007, 2.999)])
-def test_swing_bench_reports_gap_and_low_level(low, high, tmp_path):
-    cell = delay_cell("zs_lsup_1", "A X VDD VDDH VSS", 100e-12, 100e-12, low=low, high=high)
-    figures = run_bench("swing.sp", cell, tmp_path)
-    assert figures["lsup_high_gap_mv"] == pytest.approx((3.0 - high) * 1e3, abs=0.05)
-    assert figures["lsup_low_mv"] == pytest.approx(low * 1e3, abs=0.05)
+# swing
+
+@pytest.mark.parametrize("lsup,lsupen", [((0.003, 2.995), (0.007, 2.999)), ((0.007, 2.999), (0.003, 2.995))])
+def test_swing_bench_reports_gap_and_low_level(lsup, lsupen, tmp_path):
+    cells = delay_cell("zs_lsup_1", LSUP_PORTS, 100e-12, 100e-12, *lsup) + and_cell(*lsupen)
+    figures = run_bench("swing.sp", cells, tmp_path)
+    for prefix, (low, high) in (("lsup", lsup), ("lsupen", lsupen)):
+        assert figures[f"{prefix}_high_gap_mv"] == pytest.approx([(VDDH - high) * 1e3], abs=0.05)
+        assert figures[f"{prefix}_low_mv"] == pytest.approx([low * 1e3], abs=0.05)
+
+
+def test_swing_bench_prints_nothing_past_an_abort(tmp_path):
+    cells = delay_cell("zs_lsup_1", LSUP_PORTS, 100e-12, 100e-12, 0.003, 2.995)
+    cells += and_cell(0.007, 2.999, extra=abort_at("15n"))
+    figures = run_bench("swing.sp", cells, tmp_path)
+    assert figures["lsupen_high_gap_mv"] == pytest.approx([1.0], abs=0.05)
+    assert "lsupen_low_mv" not in figures
+    assert "lsup_low_mv" not in figures
+
+
+# power-up
+
+def powerup_cells(lsup, lsupen, extra=""):
+    return (powerup_cell("zs_lsup_1", LSUP_PORTS, *lsup, extra=extra)
+            + powerup_cell("zs_lsupen_1", LSUPEN_PORTS, *lsupen))
+
+
+@pytest.mark.parametrize("lsup,lsupen", [
+    ((0.012, 0.031, 2e-9, 7e-9), (0.017, 0.043, 4e-9, 1e-9)),
+    ((0.031, 0.012, 7e-9, 2e-9), (0.043, 0.017, 1e-9, 4e-9)),
+])
+def test_powerup_bench_reports_each_ramp(lsup, lsupen, tmp_path):
+    figures = run_bench("powerup.sp", powerup_cells(lsup, lsupen), tmp_path)
+    assert figures["lsup_x_mv"] == pytest.approx([lsup[0] * 1e3, lsup[1] * 1e3], abs=0.01)
+    assert figures["lsup_iddh_na"] == pytest.approx([lsup[2] * 1e9, lsup[3] * 1e9], abs=0.01)
+    assert figures["lsupen_x_mv"] == pytest.approx([lsupen[0] * 1e3, lsupen[1] * 1e3], abs=0.01)
+
+    # VDD up after both readings moves the stand-in's X by VDD. By then both instances of the
+    # stand-in hold the state it takes after a slow ramp.
+    vdd = 1.08
+    assert figures["lsup_x_vdd_on_mv"] == pytest.approx([(lsup[1] + vdd) * 1e3] * 2, abs=0.01)
+    assert figures["lsupen_x_vdd_on_mv"] == pytest.approx([(lsupen[1] + vdd) * 1e3] * 2, abs=0.01)
+
+
+def test_powerup_bench_keeps_the_sign_of_a_current_fed_into_vddh(tmp_path):
+    lsup = (0.012, 0.031, -2e-9, -5e-9)
+    figures = run_bench("powerup.sp", powerup_cells(lsup, (0.017, 0.043, 4e-9, 1e-9)), tmp_path)
+    assert figures["lsup_iddh_na"] == pytest.approx([-2.0, -5.0], abs=0.01)
+
+
+def test_powerup_bench_prints_nothing_for_a_ramp_it_cannot_finish(tmp_path):
+    lsup = (0.012, 0.031, 2e-9, 7e-9)
+    figures = run_bench("powerup.sp", powerup_cells(lsup, (0.017, 0.043, 4e-9, 1e-9), abort_at("5m")), tmp_path)
+    assert figures["lsup_x_mv"] == pytest.approx([12.0], abs=0.01)
+    assert figures["lsup_iddh_na"] == pytest.approx([2.0], abs=0.01)
+    assert figures["lsupen_x_mv"] == pytest.approx([17.0], abs=0.01)
+    assert "lsup_x_vdd_on_mv" not in figures
+    assert "lsupen_x_vdd_on_mv" not in figures
+
+
+# clamp
+
+# a resistor to VSS, offset by any voltage on the inputs or VDD
+def resistor_cell(resistance, extra=""):
+    return (f"\n.subckt zs_lsupen_1 {LSUPEN_PORTS}\nRCLAMP X offset {resistance}\n"
+            f"BOFFSET offset VSS V = v(A) + v(EN) + v(VDD)\n{extra}\n.ends\n")
+
+
+@pytest.mark.parametrize("resistance", [12e3, 41e3])
+def test_clamp_bench_forces_one_microampere(resistance, tmp_path):
+    figures = run_bench("clamp.sp", resistor_cell(resistance), tmp_path)
+    assert figures["lsupen_x_mv"] == pytest.approx([resistance * 1e-6 * 1e3], abs=0.01)
+    # then VDD and A at 1.08 V, which the stand-in adds to X
+    assert figures["lsupen_x_vdd_on_mv"] == pytest.approx([(resistance * 1e-6 + 2 * 1.08) * 1e3], abs=0.01)
+
+
+def test_clamp_bench_prints_nothing_past_an_abort(tmp_path):
+    figures = run_bench("clamp.sp", resistor_cell(12e3, abort_at("5u")), tmp_path)
+    assert "lsupen_x_mv" not in figures
+    assert "lsupen_x_vdd_on_mv" not in figures

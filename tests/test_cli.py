@@ -93,8 +93,8 @@ def test_views_without_build(project):
 def test_views_copies_build(project):
     built = project / "build" / "lef"
     built.mkdir(parents=True)
-    for name in ("zs_lsup_1.lef", "zs_dh_site.lef"):
-        (built / name).write_text(f"rebuilt {name}\n")
+    for path in (project / "lef").glob("*.lef"):
+        (built / path.name).write_text(f"rebuilt {path.name}\n")
 
     done = run(project, "views")
     assert done.returncode == 0, done.stderr

@@ -9,6 +9,16 @@ from zarva_lift.geometry import Box, Canvas
 from zarva_lift.lef import LefError, cell_lef
 from zarva_lift.template import HEIGHT, RAIL_HALF, ROW_HEIGHT
 
+# zs_lsup_1 as drawn, in um2, from its device table; update with the layout
+# A gates: MN1, two fingers of 2.0 x 0.45 = 1.8
+LSUP_A_GATE = 1.8
+# A diffusion: MN2's two source ends, 2 x 2.0 x (Cnt.f + Cnt.a + Cnt.c) = 2 x 2.0 x 0.34
+LSUP_A_DIFF = 1.36
+# X: MP3's two drain ends, 2 x 0.56 x 0.34, and MN3's shared drain, 0.4 x (2 Cnt.f + Cnt.a) = 0.4 x 0.38
+LSUP_X_DIFF = 0.3808 + 0.152
+
+STUB_PINS = [("A", "INPUT"), ("X", "OUTPUT"), ("VDD", "INOUT"), ("VDDH", "INOUT"), ("VSS", "INOUT")]
+
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
@@ -44,6 +54,25 @@ def test_cell_lef(drawn):
     assert "LAYER Metal1 ;" in obs.group(1) and "RECT" in obs.group(1)
 
 
+def antenna(text, pin, keyword):
+    values = re.findall(rf"^    {keyword} (\S+) ;$", pin_block(text, pin), re.M)
+    assert len(values) <= 1
+    return float(values[0]) if values else None
+
+
+def test_lsup_antenna(drawn):
+    text = cell_lef(drawn, "zs_lsup_1")
+    assert antenna(text, "A", "ANTENNAGATEAREA") == pytest.approx(LSUP_A_GATE, abs=1e-3)
+    assert antenna(text, "A", "ANTENNADIFFAREA") == pytest.approx(LSUP_A_DIFF, abs=1e-3)
+    assert antenna(text, "X", "ANTENNADIFFAREA") == pytest.approx(LSUP_X_DIFF, abs=1e-3)
+    assert antenna(text, "X", "ANTENNAGATEAREA") is None
+    for pin in ("VDD", "VDDH", "VSS"):
+        assert "ANTENNA" not in pin_block(text, pin)
+
+    block = pin_block(text, "A")
+    assert block.index("    ANTENNAGATEAREA ") < block.index("    PORT\n")
+
+
 # small cells built at test time, each with one fault
 
 def stub(path, width=1.92, drop=(), extra=None):
@@ -66,9 +95,56 @@ def stub(path, width=1.92, drop=(), extra=None):
     return path
 
 
+def gates(canvas):
+    # A: 0.13 wide gate over 0.60 of Activ, reached by poly under the pin
+    canvas.rect("Cont", 0.27, 1.27, 0.43, 1.43)
+    canvas.rect("GatPoly", 0.22, 1.22, 1.13, 1.48)
+    canvas.rect("GatPoly", 1.00, 1.22, 1.13, 2.60)
+    canvas.rect("Activ", 0.70, 1.80, 1.50, 2.40)
+
+    # A: 0.45 wide gate over 0.40 of Activ, reached by Metal1 from the pin
+    canvas.rect("Metal1", 0.50, 1.20, 1.81, 1.50)
+    canvas.rect("Cont", 1.60, 1.27, 1.76, 1.43)
+    canvas.rect("GatPoly", 1.40, 0.40, 1.85, 1.48)
+    canvas.rect("Activ", 1.20, 0.60, 1.90, 1.00)
+
+    # A: source of a common-gate stage, 0.30 by 0.40
+    canvas.rect("Metal1", 0.20, 0.40, 0.50, 1.20)
+    canvas.rect("Activ", 0.20, 0.40, 0.50, 0.80)
+    canvas.rect("Cont", 0.27, 0.50, 0.43, 0.66)
+
+    # floating gate in the first Activ
+    canvas.rect("GatPoly", 1.30, 1.60, 1.43, 2.60)
+
+    # X: drain 0.50 by 0.67 beside a floating gate
+    canvas.rect("Activ", 1.10, 4.40, 1.60, 5.40)
+    canvas.rect("GatPoly", 1.00, 4.60, 1.70, 4.73)
+    canvas.rect("Cont", 1.27, 5.07, 1.43, 5.23)
+
+
+def test_stub_antenna(tmp_path):
+    text = cell_lef(stub(tmp_path / "stub.gds", extra=gates), "zs_stub", STUB_PINS)
+
+    # 0.13 x 0.60 + 0.45 x 0.40 = 0.078 + 0.18
+    assert antenna(text, "A", "ANTENNAGATEAREA") == pytest.approx(0.258, abs=1e-3)
+    assert antenna(text, "A", "ANTENNADIFFAREA") == pytest.approx(0.12, abs=1e-3)
+    # 0.50 x 0.67
+    assert antenna(text, "X", "ANTENNADIFFAREA") == pytest.approx(0.335, abs=1e-3)
+    assert antenna(text, "X", "ANTENNAGATEAREA") is None
+
+
 def bare_a(canvas):
     canvas.rect("Metal1", 0.20, 1.20, 0.50, 1.50)
     canvas.label("Metal1", "A", 0.35, 1.35)
+
+
+def pin_without_metal(canvas):
+    canvas.rect("Metal1.pin", 0.20, 1.20, 0.50, 1.50)
+    canvas.label("Metal1", "A", 0.35, 1.35)
+
+
+def second_a(canvas):
+    canvas.pin("Metal1", "A", Box(1.20, 2.00, 1.50, 2.30))
 
 
 def stray_y(canvas):
@@ -76,8 +152,14 @@ def stray_y(canvas):
 
 
 def test_stub_is_clean(tmp_path):
-    text = cell_lef(stub(tmp_path / "stub.gds"), "zs_stub")
+    text = cell_lef(stub(tmp_path / "stub.gds"), "zs_stub", STUB_PINS)
     assert "  SIZE 1.92 BY 7.56 ;" in text.splitlines()
+    assert "ANTENNA" not in text
+
+
+def test_cell_not_in_pin_table(tmp_path):
+    with pytest.raises(LefError, match=r"^zs_stub has no entry in the pin table"):
+        cell_lef(stub(tmp_path / "stub.gds"), "zs_stub")
 
 
 @pytest.mark.parametrize(
@@ -88,13 +170,15 @@ def test_stub_is_clean(tmp_path):
         ("zs_stub", {"drop": ["A"], "extra": bare_a}, r"label A on Metal1 has no pin shape under it"),
         ("zs_stub", {"drop": ["X"]}, r"pins missing \['X'\], unknown labels \[\]"),
         ("zs_stub", {"extra": stray_y}, r"pins missing \[\], unknown labels \['Y'\]"),
+        ("zs_stub", {"drop": ["A"], "extra": pin_without_metal}, r"label A on Metal1 sits on no Metal1 shape"),
+        ("zs_stub", {"extra": second_a}, r"labels of A sit on 2 separate nets"),
     ],
-    ids=["no cell", "partial site", "label without pin", "missing label", "unknown label"],
+    ids=["no cell", "partial site", "label without pin", "missing label", "unknown label", "label without metal", "split pin"],
 )
 def test_bad_cell(tmp_path, name, options, message):
     path = stub(tmp_path / "stub.gds", **options)
     with pytest.raises(LefError, match=message):
-        cell_lef(path, name)
+        cell_lef(path, name, STUB_PINS)
 
 
 def unreadable(tmp_path, drawn, kind):
@@ -132,10 +216,85 @@ def test_database_unit(tmp_path):
     library.precision = 1e-10
     fine = tmp_path / "fine.gds"
     library.write_gds(str(fine))
-    assert cell_lef(fine, "zs_stub") == cell_lef(path, "zs_stub")
+    assert cell_lef(fine, "zs_stub", STUB_PINS) == cell_lef(path, "zs_stub", STUB_PINS)
 
 
 def test_write(tmp_path, drawn):
     written = lef.write(drawn, "zs_lsup_1", tmp_path)
     assert written == tmp_path / "zs_lsup_1.lef"
     assert written.read_text() == cell_lef(drawn, "zs_lsup_1")
+
+
+# every Metal1 signal pin takes a whole Via1 landing: V1.a with V1.c1 on two opposite sides
+# and V1.c on the others, in either orientation
+
+def landing_size():
+    from zarva_lift.rules import rule
+
+    return round(rule("V1.a") + 2 * rule("V1.c1"), 3), round(rule("V1.a") + 2 * rule("V1.c"), 3)
+
+
+def takes_landing(rect):
+    long_side, short_side = landing_size()
+    width, height = rect[2] - rect[0], rect[3] - rect[1]
+    fits = lambda a, b: a >= long_side - 1e-6 and b >= short_side - 1e-6
+    return fits(width, height) or fits(height, width)
+
+
+def signal_rects(text, pin):
+    block = pin_block(text, pin)
+    if "USE SIGNAL ;" not in block:
+        return None
+    layer, rects = None, []
+    for line in block.splitlines():
+        line = line.strip()
+        if line.startswith("LAYER "):
+            layer = line.split()[1]
+        elif line.startswith("RECT ") and layer == "Metal1":
+            rects.append(tuple(float(value) for value in line.split()[1:5]))
+    return rects
+
+
+def test_landing_limits():
+    long_side, short_side = landing_size()
+    assert (long_side, short_side) == (0.29, 0.21)
+    assert takes_landing((0, 0, 0.29, 0.21)) and takes_landing((0, 0, 0.21, 0.29))
+    assert not takes_landing((0, 0, 0.285, 0.21))
+    assert not takes_landing((0, 0, 0.29, 0.205))
+    # the X pin of the first zs_lsup_1 was 0.16 um tall
+    assert not takes_landing((0, 0, 1.5, 0.16))
+
+
+@pytest.mark.parametrize("name", ["zs_lsup_1", "zs_lsupen_1"])
+def test_signal_pins_take_a_landing(tmp_path, name):
+    from zarva_lift.cells import PINS, generator
+
+    path = tmp_path / f"{name}.gds"
+    generator(name)().write_gds(str(path))
+    text = cell_lef(path, name)
+    for pin, _ in PINS[name]:
+        rects = signal_rects(text, pin)
+        if rects is None:
+            continue
+        assert rects, f"{name} pin {pin} has no Metal1 shape"
+        assert any(takes_landing(rect) for rect in rects), f"{name} pin {pin}: {rects}"
+
+
+# zs_lsupen_1 as drawn, in um2
+# EN gates: MN6 0.3 x 0.45 and MP6 0.3 x 0.4
+LSUPEN_EN_GATE = 0.135 + 0.12
+# X: the series stack's top drain, 1.2 x 0.34, and the drain that MN3 and MN5 share, 0.8 x 0.38
+LSUPEN_X_DIFF = 0.408 + 0.304
+
+
+def test_lsupen_antenna(tmp_path):
+    from zarva_lift.cells import generator
+
+    path = tmp_path / "zs_lsupen_1.gds"
+    generator("zs_lsupen_1")().write_gds(str(path))
+    text = cell_lef(path, "zs_lsupen_1")
+    assert antenna(text, "A", "ANTENNAGATEAREA") == pytest.approx(LSUP_A_GATE, abs=1e-3)
+    assert antenna(text, "A", "ANTENNADIFFAREA") == pytest.approx(LSUP_A_DIFF, abs=1e-3)
+    assert antenna(text, "EN", "ANTENNAGATEAREA") == pytest.approx(LSUPEN_EN_GATE, abs=1e-3)
+    assert antenna(text, "EN", "ANTENNADIFFAREA") is None
+    assert antenna(text, "X", "ANTENNADIFFAREA") == pytest.approx(LSUPEN_X_DIFF, abs=1e-3)

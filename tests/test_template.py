@@ -168,3 +168,38 @@ def test_five_nm_grid(drawn):
                     points += list(shape.polygon.each_point_hole(hole))
             off += [(layout.get_info(index), point) for point in points if point.x % step or point.y % step]
     assert not off, off[:5]
+
+
+# a cell without lv devices, where the neighbours' bands are the nearest other NWell
+
+BARE = Template(14, None, None, (2.04, 4.68), 4.06, (3.54, 7.17))
+
+
+def bare(left, right, span=(3.54, 7.17)):
+    return Template(BARE.sites, None, None, (left, right), BARE.hv_activ_right, span)
+
+
+def test_bare_at_the_limits():
+    assert BARE.lv_nwell_right == pytest.approx(0.24)
+    assert (BARE.tgo_left, BARE.tgo_right) == pytest.approx((0.43, BARE.width - 0.43))
+    BARE.validate()
+
+
+@pytest.mark.parametrize(
+    "left, right, message",
+    [
+        (2.035, 4.68, r"hv NWell at x = 2\.035 is closer than NW\.b1 to the neighbour's band ending at 0\.24"),
+        (2.04, 4.685, r"hv NWell ending at x = 4\.685 is closer than NW\.b1 to the neighbour's band"),
+    ],
+    ids=["left", "right"],
+)
+def test_bare_nwell_too_close(left, right, message):
+    with pytest.raises(TemplateError, match=message):
+        bare(left, right).validate()
+
+
+@pytest.mark.parametrize("span", [(0.385, 7.17), (3.54, 7.175)], ids=["bottom", "top"])
+def test_bare_nwell_too_close_to_a_tap(span):
+    bare(2.04, 4.68, (0.39, 7.17)).validate()
+    with pytest.raises(TemplateError, match=r"within NW\.f of a ptap1 strip"):
+        bare(2.04, 4.68, span).validate()

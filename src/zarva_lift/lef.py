@@ -2,19 +2,13 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .cells import PINS
 from .geometry import LAYERS
 from .template import HEIGHT, SITE_WIDTH
 
 GENERATOR = "zarva-lift draw"
 
-PINS = {
-    "A": ("INPUT", "SIGNAL"),
-    "X": ("OUTPUT", "SIGNAL"),
-    "VDD": ("INOUT", "POWER"),
-    "VDDH": ("INOUT", "POWER"),
-    "VSS": ("INOUT", "GROUND"),
-}
-PIN_ORDER = ["A", "X", "VDD", "VDDH", "VSS"]
+SUPPLIES = {"VDD": "POWER", "VDDH": "POWER", "VSS": "GROUND"}
 METALS = ["Metal1", "Metal2"]
 
 
@@ -75,7 +69,58 @@ def read_cell(gds, name):
     return layout, cell
 
 
-def cell_lef(gds, name):
+def extract(layout, cell):
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(name):
+        index = layout.find_layer(*LAYERS[name])
+        return netlist.make_layer(name) if index is None else netlist.make_layer(index, name)
+
+    stack = [layer(name) for name in ("Metal2", "Via1", "Metal1", "Cont", "GatPoly")]
+    metal2, _, metal1, contact, poly = stack
+    activ = layer("Activ")
+
+    # diffusion without the channels, so a gate does not join its source and drain
+    diffusion = activ - poly
+    netlist.register(diffusion, "diffusion")
+
+    for upper, lower in zip(stack, stack[1:]):
+        netlist.connect(upper, lower)
+    netlist.connect(contact, diffusion)
+    for conductor in stack + [diffusion]:
+        netlist.connect(conductor)
+    netlist.extract_netlist()
+    return netlist, {"Metal1": metal1, "Metal2": metal2, "GatPoly": poly, "Activ": activ, "diffusion": diffusion}
+
+
+def antenna_lines(netlist, layers, label, anchors, direction, dbu):
+    nets = {}
+    for metal, point in anchors:
+        net = netlist.probe_net(layers[metal], point)
+        if net is None:
+            raise LefError(f"label {label} on {metal} sits on no {metal} shape")
+        nets[net.cluster_id] = net
+    if len(nets) > 1:
+        raise LefError(f"labels of {label} sit on {len(nets)} separate nets")
+    (net,) = nets.values()
+
+    gate = (netlist.shapes_of_net(net, layers["GatPoly"], True) & layers["Activ"]).area()
+    diffusion = netlist.shapes_of_net(net, layers["diffusion"], True).area()
+    lines = []
+    if direction == "INPUT" and gate:
+        lines.append(f"    ANTENNAGATEAREA {gate * dbu * dbu:.4f} ;")
+    if diffusion:
+        lines.append(f"    ANTENNADIFFAREA {diffusion * dbu * dbu:.4f} ;")
+    return lines
+
+
+def cell_lef(gds, name, pins=None):
+    if pins is None:
+        if name not in PINS:
+            raise LefError(f"{name} has no entry in the pin table of zarva_lift.cells")
+        pins = PINS[name]
+    directions = dict(pins)
+
     layout, cell = read_cell(gds, name)
     dbu = layout.dbu
 
@@ -93,7 +138,8 @@ def cell_lef(gds, name):
     if sites < 1 or abs(width - sites * SITE_WIDTH) > dbu / 2 or abs(height - HEIGHT) > dbu / 2:
         raise LefError(f"{name} boundary {width:.3f} by {height:.3f} um is not whole zs_dh sites")
 
-    pins = {}
+    shapes = {}
+    anchors = {}
     for metal in METALS:
         text_index = layout.find_layer(*LAYERS[metal + ".text"])
         pin_region = region(metal + ".pin")
@@ -107,11 +153,12 @@ def cell_lef(gds, name):
             pieces = [p for p in pin_region.each() if p.inside(point) or p.bbox().contains(point)]
             if not pieces:
                 raise LefError(f"label {label} on {metal} has no pin shape under it")
-            pins.setdefault(label, {}).setdefault(metal, db.Region())
+            shapes.setdefault(label, {}).setdefault(metal, db.Region())
             for piece in pieces:
-                pins[label][metal].insert(piece)
-    missing = [p for p in PIN_ORDER if p not in pins]
-    unknown = [p for p in pins if p not in PINS]
+                shapes[label][metal].insert(piece)
+            anchors.setdefault(label, []).append((metal, point))
+    missing = [p for p in directions if p not in shapes]
+    unknown = [p for p in shapes if p not in directions]
     if missing or unknown:
         raise LefError(f"{name}: pins missing {missing}, unknown labels {unknown}")
 
@@ -124,22 +171,25 @@ def cell_lef(gds, name):
         "  SYMMETRY X ;",
         "  SITE zs_dh ;",
     ]
-    for pin in PIN_ORDER:
-        direction, use = PINS[pin]
+    netlist, layers = extract(layout, cell)
+    for pin, direction in pins:
+        use = SUPPLIES.get(pin, "SIGNAL")
         lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if use != "SIGNAL" and "Metal1" in pins[pin]:
+        if use != "SIGNAL" and "Metal1" in shapes[pin]:
             lines.append("    SHAPE ABUTMENT ;")
+        if use == "SIGNAL":
+            lines += antenna_lines(netlist, layers, pin, anchors[pin], direction, dbu)
         lines.append("    PORT")
         for metal in METALS:
-            if metal in pins[pin]:
+            if metal in shapes[pin]:
                 lines.append(f"      LAYER {metal} ;")
-                lines += rect_lines(pins[pin][metal].merged(), "        ", dbu)
+                lines += rect_lines(shapes[pin][metal].merged(), "        ", dbu)
         lines += ["    END", f"  END {pin}"]
 
     lines.append("  OBS")
     for metal in METALS:
         covered = db.Region()
-        for pin in pins.values():
+        for pin in shapes.values():
             covered += pin.get(metal, db.Region())
         rest = region(metal) - covered
         if not rest.is_empty():

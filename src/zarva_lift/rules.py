@@ -94,6 +94,7 @@ RULES = {
     "M1.c": Rule(0.0, "um", "Min. Metal1 enclosure of Cont"),
     "M1.c1": Rule(0.05, "um", "Min. Metal1 endcap enclosure of Cont"),
     "M1.d": Rule(0.09, "um2", "Min. Metal1 area"),
+    "M1.e": Rule(0.22, "um", "Min. Metal1 space where one line is wider than 0.3 um over a parallel run of more than 1.0 um"),
     # 5.19 Via1
     "V1.a": Rule(0.19, "um", "Min. and max. Via1 width"),
     "V1.b": Rule(0.22, "um", "Min. Via1 space"),

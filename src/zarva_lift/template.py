@@ -35,7 +35,8 @@ class Template:
     """Edges of the double-height frame for one cell.
 
     lv_activ_right is the right edge of the lv column's Activ and lv_gate_right that
-    of its last gate; hv_nwell is the x span of the VDDH NWell.
+    of its last gate, both None for a cell without lv devices; hv_nwell is the x span
+    of the VDDH NWell and hv_nwell_y its y span where it does not run the full height.
     """
 
     sites: int
@@ -43,6 +44,11 @@ class Template:
     lv_gate_right: float
     hv_nwell: tuple
     hv_activ_right: float
+    hv_nwell_y: tuple = None
+
+    @property
+    def has_lv(self):
+        return self.lv_activ_right is not None
 
     @property
     def width(self):
@@ -50,6 +56,9 @@ class Template:
 
     @property
     def lv_nwell_right(self):
+        # without an lv column the left neighbour's band is the nearest other NWell
+        if not self.has_lv:
+            return BAND_OVERHANG
         return snap_up(self.lv_activ_right + rule("NW.c"))
 
     @property
@@ -58,10 +67,14 @@ class Template:
 
     @property
     def tgo_left(self):
+        if not self.has_lv:
+            return tgo_bottom()
         return snap_up(max(self.lv_activ_right + rule("TGO.b"), self.lv_gate_right + rule("TGO.d")))
 
     @property
     def tgo_right(self):
+        if not self.has_lv:
+            return round(self.width - tgo_bottom(), 3)
         return snap_up(self.hv_activ_right + rule("TGO.a"))
 
     @property
@@ -74,11 +87,15 @@ class Template:
 
     @property
     def hv_nwell_bottom(self):
+        if self.hv_nwell_y:
+            return self.hv_nwell_y[0]
         return snap_up(TAP_HALF + rule("NW.f"))
 
     @property
     def hv_nwell_top(self):
-        return round(HEIGHT - self.hv_nwell_bottom, 3)
+        if self.hv_nwell_y:
+            return self.hv_nwell_y[1]
+        return round(HEIGHT - snap_up(TAP_HALF + rule("NW.f")), 3)
 
     @property
     def hv_activ_bottom(self):
@@ -98,7 +115,11 @@ class Template:
         left, right = self.hv_nwell
         problems = []
         if left - self.lv_nwell_right < rule("NW.b1") - 1e-9:
-            problems.append(f"hv NWell at x = {left:.3f} is closer than NW.b1 to the lv band ending at {self.lv_nwell_right:.3f}")
+            band = "lv band" if self.has_lv else "neighbour's band"
+            problems.append(f"hv NWell at x = {left:.3f} is closer than NW.b1 to the {band} ending at {self.lv_nwell_right:.3f}")
+        lowest = snap_up(TAP_HALF + rule("NW.f"))
+        if self.hv_nwell_bottom < lowest - 1e-9 or self.hv_nwell_top > HEIGHT - lowest + 1e-9:
+            problems.append(f"hv NWell y span {self.hv_nwell_bottom:.3f} to {self.hv_nwell_top:.3f} comes within NW.f of a ptap1 strip")
         neighbour = self.width - BAND_OVERHANG
         if neighbour - right < rule("NW.b1") - 1e-9:
             problems.append(f"hv NWell ending at x = {right:.3f} is closer than NW.b1 to the neighbour's band at {neighbour:.3f}")
@@ -117,20 +138,25 @@ class Template:
             canvas.pin("Metal1", net, Box(0, y - RAIL_HALF, width, y + RAIL_HALF))
 
         # wells
-        canvas.rect("NWell", -BAND_OVERHANG, BAND[0], self.lv_nwell_right, BAND[1])
+        if self.has_lv:
+            canvas.rect("NWell", -BAND_OVERHANG, BAND[0], self.lv_nwell_right, BAND[1])
         canvas.rect("NWell", self.hv_nwell[0], self.hv_nwell_bottom, self.hv_nwell[1], self.hv_nwell_top)
 
         # tap strips under the rails
         for y in (0, HEIGHT):
             canvas.rect("Activ", 0, y - TAP_HALF, width, y + TAP_HALF)
-        canvas.rect("Activ", 0, ROW_HEIGHT - TAP_HALF, self.lv_ntap_right, ROW_HEIGHT + TAP_HALF)
         self.tap_contacts(canvas, 0, width, 0)
         self.tap_contacts(canvas, 0, width, HEIGHT)
-        self.tap_contacts(canvas, 0, self.lv_ntap_right, ROW_HEIGHT)
+        if self.has_lv:
+            canvas.rect("Activ", 0, ROW_HEIGHT - TAP_HALF, self.lv_ntap_right, ROW_HEIGHT + TAP_HALF)
+            self.tap_contacts(canvas, 0, self.lv_ntap_right, ROW_HEIGHT)
 
-        # pSD bands, full width under VSS, lv column and right edge elsewhere
-        psd_right = snap_up(max(self.lv_activ_right + rule("pSD.c"), self.lv_gate_right + rule("pSD.i")))
+        # pSD bands, full width under VSS, lv column or a stub at the left, a stub at the right
         stub = snap_up(max(rule("pSD.a"), rule("pSD.k") / (PSD_BANDS[1][1] - PSD_BANDS[1][0])))
+        if self.has_lv:
+            psd_right = snap_up(max(self.lv_activ_right + rule("pSD.c"), self.lv_gate_right + rule("pSD.i")))
+        else:
+            psd_right = stub
         for low, high in PSD_BANDS:
             if low < 0 or high > HEIGHT:
                 canvas.rect("pSD", -PSD_OVERHANG, low, width + PSD_OVERHANG, high)
@@ -149,9 +175,9 @@ class Template:
                 break
             canvas.rect("Cont", x, y - size / 2, x + size, y + size / 2)
 
-    def vddh(self, canvas: Canvas):
+    def vddh(self, canvas: Canvas, track=None):
         half = rule("M2.a") / 2
-        x = self.vddh_track
+        x = self.vddh_track if track is None else track
         box = Box(x - half, 0, x + half, HEIGHT)
         canvas.pin("Metal2", "VDDH", box)
         return box

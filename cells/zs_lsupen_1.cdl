@@ -1,0 +1,19 @@
+* zs_lsupen_1: 1.2 V to 3.3 V level shifter with enable, X = A & EN
+.SUBCKT zs_lsupen_1 A EN X VDD VDDH VSS
+*.PININFO A:I EN:I X:O VDD:B VDDH:B VSS:B
+* pull-downs, MN2 common gate with its source at A
+MN1 NB A VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1
+MN2 NA VDD A VSS sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1
+* cross-coupled keeper and its half-latch nmos
+MP1 NA NB VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+MP2 NB NA VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+MN4 NA NB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+* enable inverter on VDDH
+MP6 EN_N EN VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+MN6 EN_N EN VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+* output NOR of NB and EN_N, MP5 cuts the pull-up off and MN5 clamps X
+MP5 XP EN_N VDDH VDDH sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
+MP3 X NB XP VDDH sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
+MN3 X NB VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 m=1
+MN5 X EN_N VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 m=1
+.ENDS zs_lsupen_1
