@@ -4,11 +4,11 @@ Cells
 zs_lsup_1
 ---------
 
-zs_lsup_1 shifts a signal up from the 1.2 V core supply (VDD) to 3.3 V (VDDH), with X = A. It is 14 sites wide (6.72 by 7.56 um, 50.8 um2) in the double-height template and contains hv devices only.
+zs_lsup_1 shifts a signal up from the 1.2 V core supply (VDD) to 3.3 V (VDDH), with X = A. It is 16 sites wide (7.68 by 7.56 um, 58.1 um2) in the double-height template.
 
-The circuit is the keeper and S-R latch of Fig. 2.1 in Theory of Clocked Storage Elements, section 2.1 (Latch based clocked storage elements), built from hv devices. A cross-coupled hv pmos pair on VDDH (MP1, MP2) is the keeper and holds the state on NA and NB. Two hv nmos act as the set and reset inputs and write the keeper by force. MN1 has its gate on A and pulls NB low while A is high. MN2 is a common-gate stage with its gate on VDD and its source on A, so it pulls NA down into the driver of A while A is low and is off while A is high. An hv output inverter driven by NB gives X. When A rises, NB is pulled low, MP1 raises NA to VDDH, MP2 turns off and X rises to VDDH. When A falls, NA is pulled low through MN2 and the cell flips the other way. A small hv nmos MN4 (drain NA, gate NB) holds NA low while NB is high, so both keeper nodes are driven in that state and the cell powers up with X low (Power-up, below). Once the keeper has flipped, no path from VDDH to VSS remains on.
+The circuit is the keeper and S-R latch of Fig. 2.1 in Theory of Clocked Storage Elements, section 2.1 (Latch based clocked storage elements), built from hv devices. A cross-coupled hv pmos pair on VDDH (MP1, MP2) is the keeper and holds the state on NA and NB. An lv input inverter (MN0, MP0) makes A_N. Two hv nmos pull-downs act as the set and reset inputs and write the keeper by force, MN1 with gate A pulling NB low and MN2 with gate A_N pulling NA low. An hv output inverter driven by NB gives X. When A rises, NB is pulled low, MP1 raises NA to VDDH, MP2 turns off and X rises to VDDH. When A falls, A_N pulls NA low and the cell flips the other way. A small hv nmos MN4 (drain NA, gate NB) holds NA low while NB is high, so both keeper nodes are driven in that state and the cell powers up with X low (Power-up, below). Once the keeper has flipped, no path from VDDH to VSS remains on.
 
-A is a VDD-level input, and its driver sinks the discharge of NA on every falling edge (Input stage, below). Every device on A is an hv device, so a VDDH-level signal on A would not overstress the cell, but the cell is sized and characterised for A at VDD. Shifters are not chained, and an output at VDDH, such as the X of another zs_lsup_1 or of zs_lsupen_1, must not drive A.
+A must be driven from a VDD-level signal, because it reaches the gates of the lv input inverter. An output at VDDH, such as the X of another zs_lsup_1 or of zs_lsupen_1, must never drive A. A reaches only gates, so the cell's function does not depend on the strength of its driver, and no path leads from A or VDD into VDDH while VDDH is off.
 
 Ports
 ~~~~~
@@ -62,20 +62,34 @@ The devices are those of the cell's CDL netlist. Every device has m=1, and W is 
      - L (um)
      - fingers
      - function
+   * - MN0
+     - sg13_lv_nmos
+     - A_N, A, VSS
+     - 0.3
+     - 0.13
+     - 1
+     - input inverter
+   * - MP0
+     - sg13_lv_pmos
+     - A_N, A, VDD
+     - 1.0
+     - 0.13
+     - 1
+     - input inverter
    * - MN1
      - sg13_hv_nmos
      - NB, A, VSS
-     - 3.6
+     - 3.9
      - 0.45
      - 2
      - pull-down of NB
    * - MN2
      - sg13_hv_nmos
-     - NA, VDD, A
-     - 4.0
+     - NA, A_N, VSS
+     - 3.9
      - 0.45
      - 2
-     - common-gate pull-down of NA
+     - pull-down of NA
    * - MP1
      - sg13_hv_pmos
      - NA, NB, VDDH
@@ -94,7 +108,7 @@ The devices are those of the cell's CDL netlist. Every device has m=1, and W is 
      - sg13_hv_nmos
      - NA, NB, VSS
      - 0.3
-     - 1.0
+     - 0.45
      - 1
      - half latch
    * - MN3
@@ -115,16 +129,18 @@ The devices are those of the cell's CDL netlist. Every device has m=1, and W is 
 Layout
 ~~~~~~
 
-The VDDH NWell covers only the upper row, between two PWell gaps of 0.62 um. The lower row is PWell across the whole cell and holds MN2 and MN1 side by side, each with two vertical gates (A, VDD gate, NA, VDD gate, A for MN2 and VSS, A, NB, A, VSS for MN1), so that NA and NB each have one shared drain. The gates of MN2 run up to a contact under the VDD rail. The gates of MN1 are joined below its Activ and reached from A through a contact between the two pull-downs.
+The input inverter sits at the left edge in the lower row, the nmos below the pmos on one vertical gate, in an lv NWell band of its own. The band is cut down to the pmos and a strip up to its ntap1 under the VDD rail, and the VDDH NWell covers only the upper row, so the two wells keep NW.b1 (1.80 um) diagonally rather than side by side. ThickGateOx covers the cell but for a notch round the lv devices. The edge coordinates are in Double-height template, Edges.
 
-The upper row holds, from left to right, MN4 with its 1.0 um gate, the keeper, MP3 and the two fingers of MN3. The keeper and MP3 have horizontal gates on the same pitch. The lower gate of MP1 and the lower gate of MP3 are one GatPoly line (NB), and the upper gates of MP3 are joined to it by a GatPoly bar right of MP3. That bar carries NB down under the VDD rail to a contact over MN1's drain and up to a contact above the stacks, from which NB runs in Metal1 to the keeper's upper drain and to MN4's gate. NA runs in Metal1 from the keeper's lower drain to MN4, to the keeper's upper gate, and down to a Via1. NA is the one net that crosses the VDD rail on Metal2, in a 2 um hop between two Via1, because the GatPoly bar of NB and the keeper's own gates leave no second GatPoly path. The hv ntap1 runs under both pmos stacks, and it and the joined sources of MP1, MP2 and MP3 reach the VDDH track through Via1. The A pin is MN2's left source strap and the X pin is the Metal1 bar from MP3's drains to MN3's drain. Both are 0.21 um wide over at least 0.29 um, so each holds a whole Via1 landing.
+The lower row is PWell from the lv band to the right gap and holds MN2 and MN1 in one Activ with four vertical gates (VSS, A_N, NA, A_N, VSS, A, NB, A, VSS), so that NA and NB each have one shared drain and the pull-downs share their sources. The lv gate runs on under the lv nmos and under the Activ as a GatPoly line to the gates of MN1, and the A pin is a contact on that line between the two columns. The gates of MN2 are joined above the Activ and reached from the inverter's drains by one Metal1 line, which keeps M1.e from the VDD rail.
 
-The cell is 14 sites because the upper row must hold the keeper and MP3 side by side in the VDDH NWell (the row is 2.39 um tall for P+ Activ and each stack is 1.86 um), so the P+ Activ spans 1.40 um and the NWell 2.64 um, and NW.b1 from the neighbours' bands on both sides adds 2.04 um each. That gives 6.72 um. A 13-site cell would need the pmos within 0.92 um of x, which holds neither the keeper pair beside MP3 nor the two stacks above each other.
+The upper row holds, from left to right, MN4, the keeper, MP3 and the two fingers of MN3. The keeper and MP3 have horizontal gates on the same pitch. The lower gate of MP1 and the lower gate of MP3 are one GatPoly line (NB), which runs on to MN4's gate, and the upper gates of MP3 are joined to it by a GatPoly bar right of MP3. That bar carries NB down under the VDD rail to a contact over MN1's drain and up to a contact above the stacks, from which NB runs in Metal1 to the keeper's upper drain. NA runs in Metal1 from the keeper's lower drain to MN4 and to the keeper's upper gate, and crosses the VDD rail on Metal2, in a 2 um hop between two Via1 over MN2's drain, because the GatPoly bar of NB and the keeper's own gates leave no second GatPoly path. The hv ntap1 lies under the pmos stacks, and it and the joined sources of MP1, MP2 and MP3 reach the VDDH track through Via1. The X pin is the Metal1 bar from MP3's drains to MN3's drain. The A and X pins are 0.29 um wide over at least 0.21 um, so each holds a whole Via1 landing.
+
+The cell is 16 sites, one more than the 15 sites (54.4 um2) it was meant to keep. The upper row must hold the keeper and MP3 side by side in the VDDH NWell (the row is 2.39 um tall for P+ Activ and each stack is 1.86 um), so the P+ Activ spans 1.40 um and the NWell 2.64 um. The lv band must start at the kit's band height of 1.75 um at the left edge, so the 1.0 um lv pmos reaches up to 3.06 um and its band to 3.37 um, and NW.b1 from that corner puts the VDDH NWell's left edge at 2.90 um. NW.b1 plus 0.30 um to the right neighbour's band adds 2.10 um, which gives 7.64 um. A 15-site cell would need the lv pmos to end 0.64 um lower, which leaves room for a pmos of about 0.37 um, and the input sweep already gives an ss fall of 876 ps for 0.42 um against 747 ps for 1.0 um (Sizing). The common-gate stage studied below has no lv device and would fit 15 sites (2.10 + 2.64 + 2.10 = 6.84 um), but was not chosen.
 
 Input stage
 ~~~~~~~~~~~
 
-The first layout of the cell fed MN2 from an lv input inverter (A_N). The redrawn cell uses a common-gate stage instead, with MN2's gate on VDD and its source on A, and so contains no lv device. Both stages were compared with the same pull-downs, keeper and output stage.
+Two input stages were compared with the same pull-downs, keeper and output stage: the lv input inverter that drives MN2 with A_N, and a common-gate stage that needs no lv device, in which MN2 has its gate on VDD and its source on A, so that it pulls NA down into the driver of A while A is low and is off while A is high.
 
 .. list-table::
    :header-rows: 1
@@ -141,62 +157,62 @@ The first layout of the cell fed MN2 from an lv input inverter (A_N). The redraw
      - power-up, 10 ms
    * - common gate
      - ss
-     - 466
-     - 660
-     - 3.15x
-     - 18.9
-     - 38.7
-     - 304.9
-     - low, 0.0702 nA
-     - low, 0.0702 nA
+     - 420
+     - 646
+     - 3.08x
+     - 21.3
+     - 38.1
+     - 296.4
+     - low, 0.0726 nA
+     - low, 0.0726 nA
    * - common gate
      - skew
-     - 406
-     - 456
+     - 358
+     - 450
      - 2.28x
-     - 20.5
-     - 44.2
-     - 484.0
+     - 23.8
+     - 43.3
+     - 464.9
      - low, 1.23e-05 nA
      - low, 1.23e-05 nA
    * - common gate
      - skew_sf
-     - 369
-     - 401
+     - 325
+     - 397
      - 1.98x
-     - 21.4
-     - 48.0
-     - 521.7
+     - 25.1
+     - 47.2
+     - 502.7
      - low, 0.000502 nA
      - low, 0.000502 nA
    * - inverter
      - ss
-     - 503
-     - 762
-     - 2.99x
-     - 11.4
-     - 11.4
-     - 334.4
-     - low, 0.0702 nA
-     - low, 0.0702 nA
+     - 438
+     - 747
+     - 2.89x
+     - 12.2
+     - 12.2
+     - 315.7
+     - low, 0.0726 nA
+     - low, 0.0726 nA
    * - inverter
      - skew
-     - 425
-     - 564
+     - 368
+     - 556
      - 2.25x
-     - 11.6
-     - 11.6
-     - 515.4
-     - low, 1.22e-05 nA
+     - 12.3
+     - 12.3
+     - 486.8
+     - low, 1.23e-05 nA
      - low, 1.23e-05 nA
    * - inverter
      - skew_sf
-     - 397
-     - 473
-     - 1.96x
-     - 12.0
-     - 12.0
-     - 561.3
+     - 340
+     - 468
+     - 1.94x
+     - 12.8
+     - 12.8
+     - 529.3
      - low, 0.000502 nA
      - low, 0.000502 nA
    * - previous cell
@@ -230,18 +246,138 @@ The first layout of the cell fed MN2 from an lv input inverter (A_N). The redraw
      - low, 0.000427 nA
      - low, 0.000427 nA
 
-The table was made with ``python -m zarva_lift.char.sizing --study input`` and holds schematic figures. The common-gate and inverter rows use the sizes of Sizing and the half-latch keeper of Power-up, and the inverter rows add the lv inverter of the first layout (nmos 0.3 um, pmos 1.0 um, L 0.13 um). The previous cell is the circuit as first drawn, with the inverter stage, pull-downs of 2.4 um in one finger, the pmos-only keeper and single-finger outputs. Stimulus, load, delay and keeper limit are those of Sizing, and A is driven by an ideal voltage source. The A charge is the integral of that source's current from one edge of A to the next, as delivered into A on the rising edge and as taken back from A on the falling edge. The energy is delivered by VDD, VDDH and the A source over one full 20 ns period of A. The power-up columns give the state of X and the current drawn from VDDH 1 ms after VDDH has ramped up from 0 V in 10 us or 10 ms, with VDD and A held at 0 V. X is low below 10 % of VDDH, high above 90 % and mid in between.
+The table was made with ``python -m zarva_lift.char.sizing --study input`` and holds schematic figures. The common-gate and inverter rows use the sizes of Sizing and the half-latch keeper of Power-up, and the common-gate rows leave out MN0 and MP0. The previous cell is the circuit as first drawn, with the inverter stage, pull-downs of 2.4 um in one finger, the pmos-only keeper and single-finger outputs. Stimulus, load, delay and keeper limit are those of Sizing, and A is driven by an ideal voltage source. The A charge is the integral of that source's current from one edge of A to the next, as delivered into A on the rising edge and as taken back from A on the falling edge. The energy is delivered by VDD, VDDH and the A source over one full 20 ns period of A. The power-up columns give the state of X and the current drawn from VDDH 1 ms after VDDH has ramped up from 0 V in 10 us or 10 ms, with VDD and A held at 0 V. X is low below 10 % of VDDH, high above 90 % and mid in between.
 
-The common-gate stage was chosen. It has no lv pmos, so the cell needs no lv NWell band and can start its lower-row pull-downs 0.86 um from the left edge. Its edges are faster at ss than the inverter stage's with the same pull-downs, by 102 ps on the fall and 37 ps on the rise. The fall is faster because A drives MN2 directly, without waiting for A_N. The rise is faster because A lifts NA through MN2 towards VDD less a threshold, which weakens MP2 while MN1 pulls NB down. It also uses about 9 % less energy per cycle, because it has no lv inverter to conduct across. The write margin is within 0.03x of the inverter stage's at skew and skew_sf, and 0.16x higher at ss.
+With an ideal source on A the common-gate stage is faster, by 101 ps on the fall and 18 ps on the rise at ss, and uses 6 % less energy per cycle. Its write, however, goes through the driver of A, because the driver's pull-down is in series with MN2 against MP1. The next table drives A from kit cells instead of a source, with the three spare inputs of sg13g2_nand4_1 tied high.
 
-The cost falls on the driver of A, which carries NA's current as well as gate charge. At ss it delivers 18.9 fC on a rising edge and takes back 38.7 fC on a falling edge, up to 48.0 fC at skew_sf, against 11.4 to 12.0 fC with the inverter stage. On the falling edge it sinks the charge of NA from VDDH and the current of MP1 until the keeper has flipped. A weak driver gives a slower fall and a lower keeper limit than the ideal source of the table, because its nmos is in series with MN2 on that edge.
+.. list-table::
+   :header-rows: 1
+
+   * - input stage
+     - driver of A
+     - corner
+     - rise (ps)
+     - fall (ps)
+     - writes
+   * - inverter
+     - ideal
+     - ss
+     - 438
+     - 747
+     - yes
+   * - inverter
+     - ideal
+     - skew
+     - 368
+     - 556
+     - yes
+   * - inverter
+     - ideal
+     - skew_sf
+     - 340
+     - 468
+     - yes
+   * - inverter
+     - sg13g2_inv_1
+     - ss
+     - 472
+     - 734
+     - yes
+   * - inverter
+     - sg13g2_inv_1
+     - skew
+     - 407
+     - 533
+     - yes
+   * - inverter
+     - sg13g2_inv_1
+     - skew_sf
+     - 357
+     - 447
+     - yes
+   * - inverter
+     - sg13g2_nand4_1
+     - ss
+     - 487
+     - 797
+     - yes
+   * - inverter
+     - sg13g2_nand4_1
+     - skew
+     - 422
+     - 611
+     - yes
+   * - inverter
+     - sg13g2_nand4_1
+     - skew_sf
+     - 365
+     - 504
+     - yes
+   * - common gate
+     - ideal
+     - ss
+     - 420
+     - 646
+     - yes
+   * - common gate
+     - ideal
+     - skew
+     - 358
+     - 450
+     - yes
+   * - common gate
+     - ideal
+     - skew_sf
+     - 325
+     - 397
+     - yes
+   * - common gate
+     - sg13g2_inv_1
+     - ss
+     - 540
+     - 863
+     - yes
+   * - common gate
+     - sg13g2_inv_1
+     - skew
+     - 567
+     - 953
+     - yes
+   * - common gate
+     - sg13g2_inv_1
+     - skew_sf
+     - 454
+     - 1346
+     - yes
+   * - common gate
+     - sg13g2_nand4_1
+     - ss
+     - 558
+     - 8088
+     - yes
+   * - common gate
+     - sg13g2_nand4_1
+     - skew
+     - 590
+     - fail
+     - no
+   * - common gate
+     - sg13g2_nand4_1
+     - skew_sf
+     - 469
+     - fail
+     - no
+
+The table was made with ``python -m zarva_lift.char.sizing --study drivers`` and holds schematic figures, with delays measured from A itself. Driven by sg13g2_nand4_1 the common-gate stage falls in 8.1 ns at ss and does not switch at all at skew and skew_sf, where the driver cannot pull A low enough for MN2 against MP1 and a static current flows from VDDH through MP1 and MN2 into the driver. The inverter stage loses at most 55 ps to the same driver. The common-gate stage also lets VDD into an unpowered VDDH: with VDD on and A high, MN2 conducts from A into NA, whose junction into the VDDH NWell is then forward biased. Its input is a transistor source that takes back 38 fC on a falling edge at ss, three times the inverter stage's gate charge, which a pin capacitance in Liberty does not describe.
+
+The inverter stage was chosen for these reasons (Design review, findings 17 to 19). It costs 101 ps of fall at ss with an ideal driver, and the lv column at the left edge costs one site (Layout). benches/vddh_off.sp checks the extracted cell with VDDH floating while VDD is on.
 
 Power-up
 ~~~~~~~~
 
-While VDD is off, A is low (and A_N with the inverter stage), so neither pull-down is on and nothing sets the keeper as VDDH comes up. A cross-coupled pmos pair alone brings NA and NB up together and settles on the ratio of the leakage currents on each node. Where the low node is left floating, the result depends on that ratio. On a slow ramp the first cell settled mid at tt, with NB at 1.46 V and 80 uA through the output inverter, and high at ss.
+While VDD is off, A and A_N are low, so neither pull-down is on and nothing sets the keeper as VDDH comes up. A cross-coupled pmos pair alone brings NA and NB up together and settles on the ratio of the leakage currents on each node. Where the low node is left floating, the result depends on that ratio. On a slow ramp the first cell settled mid at tt, with NB at 1.46 V and 80 uA through the output inverter, and high at ss.
 
-The cell therefore has a half latch. MN4 (drain NA, gate NB, source VSS, 0.3 um, L 1.0 um) holds NA low once NB is above its threshold. MP2 then stays on and drives NB to VDDH, X comes up low, and both keeper nodes are driven. MN4 is off while NB is low. This does not depend on the ramp, unlike a fix that couples NB to VDDH, whose charge leaks away on a slow ramp.
+The cell therefore has a half latch. MN4 (drain NA, gate NB, source VSS, 0.3 um, L 0.45 um) holds NA low once NB is above its threshold. MP2 then stays on and drives NB to VDDH, X comes up low, and both keeper nodes are driven. MN4 is off while NB is low. This does not depend on the ramp, unlike a fix that couples NB to VDDH, whose charge leaks away on a slow ramp.
 
 .. list-table::
    :header-rows: 1
@@ -267,35 +403,35 @@ The cell therefore has a half latch. MN4 (drain NA, gate NB, source VSS, 0.3 um,
      - 836
      - 1.92x
    * - pmos pair
-     - low, NA 0.79 V
-     - low, NA 1.06 V
-     - low, NA 0.01 V
-     - low, NA 0.12 V
-     - low, NA 0.96 V
+     - mid (X 2.38 V), 76.8 uA
+     - low, NA 1.09 V
+     - low, NA 2.82 V
+     - high (X 3.00 V), 0.000143 uA
      - low, NA 1.01 V
-     - 401
-     - 591
-     - 3.36x
+     - low, NA 1.04 V
+     - 421
+     - 703
+     - 3.26x
    * - MP2 twice as wide as MP1
-     - low, NA 1.14 V
-     - mid (X 0.88 V), 136 uA
+     - mid (X 2.16 V), 78.6 uA
+     - mid (X 1.26 V), 138 uA
      - low, NA 0.01 V
-     - low, NA 0.12 V
-     - low, NA 1.36 V
-     - low, NA 1.45 V
-     - 546
-     - 451
-     - 1.87x
+     - low, NA 0.13 V
+     - low, NA 1.42 V
+     - low, NA 1.54 V
+     - 740
+     - 557
+     - 1.63x
    * - pmos pull-up of NB gated by X
-     - low, NA 0.73 V
-     - low, NA 1.05 V
+     - low, NA 0.75 V
+     - low, NA 1.07 V
      - low, NA 0.01 V
-     - low, NA 0.12 V
-     - low, NA 0.95 V
+     - low, NA 0.13 V
      - low, NA 1.00 V
-     - 634
-     - 603
-     - 2.35x
+     - low, NA 1.02 V
+     - 722
+     - 715
+     - 2.07x
    * - half latch (MN4)
      - low, NA 0.00 V
      - low, NA 0.00 V
@@ -303,13 +439,13 @@ The cell therefore has a half latch. MN4 (drain NA, gate NB, source VSS, 0.3 um,
      - low, NA 0.00 V
      - low, NA 0.00 V
      - low, NA 0.00 V
-     - 466
-     - 660
-     - 1.98x
+     - 438
+     - 747
+     - 1.94x
 
-The corner columns give the state of X 1 ms after a 10 ms ramp of VDDH, with VDD and A at 0 V, and the level of NA where X came up low, or the current drawn from VDDH where it did not. On a 10 us ramp X came up low in every case. The table was made with ``python -m zarva_lift.char.sizing --study power`` and holds schematic figures. Every row except the first uses the common-gate stage and the sizes of Sizing. The pull-up of NB gated by X is an hv pmos of 0.3 um, L 0.4 um, from VDDH. ff is process ff at VDD 1.32 V, VDDH 3.6 V and -40 C, fs is process fs at 1.08 V, 3.0 V and 125 C, and the other corners are those of Sizing. The ramps use gear integration, because trapezoidal integration leaves the leakage current after the ramp off by several times.
+The corner columns give the state of X 1 ms after a 10 ms ramp of VDDH, with VDD and A at 0 V, and the level of NA where X came up low, or the current drawn from VDDH where it did not. On a 10 us ramp X came up low in every case but the keeper with MP2 twice as wide as MP1, which settled mid at tt, ff and skew_sf. The table was made with ``python -m zarva_lift.char.sizing --study power`` and holds schematic figures. Every row except the first uses the inverter stage and the sizes of Sizing. The pull-up of NB gated by X is an hv pmos of 0.3 um, L 0.4 um, from VDDH. ff is process ff at VDD 1.32 V, VDDH 3.6 V and -40 C, fs is process fs at 1.08 V, 3.0 V and 125 C, and the other corners are those of Sizing. The ramps use gear integration, because trapezoidal integration leaves the leakage current after the ramp off by several times.
 
-With the sizes of Sizing, the pmos pair alone and the pull-up gated by X come up low at every corner, but in both NA is left floating at up to 1.06 V, set by leakage alone. The same pair settled mid at tt and high at ss in the previous cell, and in an earlier run of this study with MN2 at 3.6 um and single-finger outputs, so its result follows the sizes rather than the circuit. Making MP2 twice as wide as MP1 settles mid at ff. The half latch holds NA at 0.00 V at every corner. It costs 65 ps of rise and 69 ps of fall at ss against the pmos pair, and its keeper limit at skew_sf is 1.98x against 3.36x, because MN4 holds NA down while A lifts NA through MN2 on a rising edge. 1.98x is still above the 1.5x that the cell must keep there. Where X comes up low, VDDH draws 0.33 nA or less (fs).
+The pmos pair alone settles mid at tt and high at ss with the sizes of Sizing, as the first cell did. Making MP2 twice as wide as MP1 settles mid at tt and ff. The pull-up of NB gated by X comes up low everywhere, but leaves NA floating at up to 1.07 V, set by leakage alone, and costs 284 ps of rise at ss, because MN1 must overcome it on every rising edge. The half latch holds NA at 0.00 V at every corner and keeps 1.94x at skew_sf, against the 1.5x that the cell must keep there. Where X comes up low, VDDH draws 0.35 nA or less (fs).
 
 The extracted cell is checked in the same way by benches/powerup.sp (Results).
 
@@ -336,62 +472,63 @@ The sizes were chosen by simulation of the schematic in ngspice with ``python -m
      - 1.08
      - 3.0
      - 125
-     - 466
-     - 660
-     - 181
-     - 163
-     - 3.15x
+     - 438
+     - 747
+     - 179
+     - 157
+     - 2.89x
    * - tt
      - tt
      - 1.2
      - 3.3
      - 25
-     - 248
-     - 405
+     - 236
+     - 444
      - 102
-     - 106
+     - 102
      - not run
    * - skew
      - ss
      - 1.08
      - 3.6
      - -40
-     - 406
-     - 456
-     - 132
-     - 105
-     - 2.28x
+     - 368
+     - 556
+     - 129
+     - 101
+     - 2.25x
    * - skew_sf
      - sf
      - 1.08
      - 3.6
      - -40
-     - 369
-     - 401
-     - 105
-     - 88
-     - 1.98x
+     - 340
+     - 468
+     - 103
+     - 85
+     - 1.94x
 
 The keeper limit is the write margin. It is the largest width of MP1 and MP2, as a multiple of the chosen 0.3 um, at which X still reaches within 10 % of its rail 9.9 ns after each input edge, with MN4 left at its size. It is found by an 8-step geometric bisection between 1x and 16x. The same script gives the kit's sg13g2_LevelUp, from the kit's schematic netlist, 2.13x at ss, 1.68x at skew and 1.51x at skew_sf.
 
 An up-shifter writes worst when its pull-downs are weakest against its keeper. That is the skew case, with slow nmos, the low core supply on the pull-down gates and the high VDDH on the keeper, at -40 C, and worse still with sf devices, where the keeper pmos is fast. The cell is sized to keep more than 1.5x there. The locked rows lsup_swing_high_skew and lsup_swing_low_skew run the swing bench on the extracted cell at ss with VDDH 3.6 V and -40 C.
 
-The sizes and their reasons follow. The alternatives were compared with ``python -m zarva_lift.char.sizing --sweep core``, ``--sweep na``, ``--sweep latch`` and ``--sweep output``, which report ss and skew for the common-gate stage with the half latch. The sweep figures quoted here for MN1, MP1, MP2, MN4 and the output stage were taken with MN2 at 3.6 um and single-finger outputs, so they are a few ps off the table above.
+The sizes and their reasons follow. The alternatives were compared with ``python -m zarva_lift.char.sizing --sweep core``, ``--sweep na``, ``--sweep latch``, ``--sweep output`` and ``--sweep input``, which report ss and skew.
 
-* MN1, 3.6 um in two fingers, L 0.45 um. The common-gate stage needs wider pull-downs than the inverter stage did, and at the previous 2.4 um in one finger it keeps only 1.40x at skew. At 3.0 um the limit at skew is 1.79x and the ss rise 546 ps, and at 3.6 um it is 2.28x with a rise of 468 ps. Wider still raises the limit and speeds up the rise (4.8 um gives 3.29x and 387 ps), but the gate of MN1 on A keeps growing. In one finger, 3.6 um keeps 2.04x and is slower, because its drain has twice the junction.
-* MN2, 4.0 um in two fingers. MN2 sets the fall edge. From 3.0 to 4.0 um the ss fall drops from 719 to 660 ps and the skew fall from 522 to 456 ps, with no change in the rise or the limit. 4.2 um gains only 6 ps more. Each finger is 2.0 um, which the lower row holds below the VDDH NWell.
-* MP1 and MP2, 0.3 um, L 0.4 um. This is the minimum contacted width. Wider keepers have less margin and a slower rise (0.35 um gives 1.96x at skew and 492 ps at ss, 0.40 um 1.70x and 520 ps).
-* MN4, 0.3 um, L 1.0 um. At the minimum width a longer gate makes MN4 weaker. L 0.45 um leaves 2.07x at skew, and L 2.0 um keeps 2.51x but slows the ss rise to 513 ps and the fall to 737 ps. Wider MN4s (0.6 and 1.0 um at L 1.0 um) are slower and keep less margin.
-* MN3 0.8 um and MP3 1.12 um, each in two fingers. An MP3 of 0.8 um gives a fall 43 ps faster at ss, but the X rise slew there grows from 180 to 231 ps, against the kit cell's 204 ps. A wider MN3 trades the rise for the fall (1.0 um gains 12 ps on the fall and loses 21 ps on the rise), and 0.5 um slows the fall to 730 ps. MP3 is 1.12 um rather than 1.2 um because its two fingers of 0.56 um are what the upper row holds beside the keeper at 14 sites.
+* MN1, 3.9 um in two fingers, L 0.45 um. MN1 sets the write margin against MP2. At 3.0 um the keeper limit at skew is 1.59x, at 3.6 um 2.02x and at 3.9 um 2.25x with a rise of 438 ps at ss. 4.8 um keeps 2.92x and rises in 383 ps, but its drain on NB slows the fall to 772 ps. In one finger, 3.9 um keeps 1.92x and falls in 788 ps, because its drain has twice the junction. 1.95 um a finger is what the lower row holds below the VDDH NWell.
+* MN2, 3.9 um in two fingers, in the same Activ as MN1 and so of the same finger width. MN2 sets the fall. From 3.0 to 3.9 um the ss fall drops from 789 to 747 ps, and 4.2 um would gain 5 ps more.
+* MP1 and MP2, 0.3 um, L 0.4 um. This is the minimum contacted width. Wider keepers have less margin and a slower rise (0.35 um gives 1.94x at skew and 464 ps at ss, 0.40 um 1.68x and 493 ps), for 17 to 20 ps of fall.
+* MN4, 0.3 um, L 0.45 um. MN4 costs write margin, because it holds NA down until NB has fallen. A longer gate makes it weaker but loads NB (L 1.0 um keeps 2.51x at skew but slows the ss rise to 470 ps and the fall to 773 ps). Wider MN4s are slower and keep less margin (0.6 um, 2.04x).
+* MN3 0.8 um and MP3 1.12 um, each in two fingers. Single fingers of 0.8 and 1.2 um give 439 and 762 ps at ss with a rise slew of 178 ps, near the kit cell's 204 ps. An MP3 of 0.8 um is 43 ps faster on the fall but slews 230 ps. Two fingers of 0.56 um are what the upper row holds beside the keeper.
+* MN0 0.3 um and MP0 1.0 um, the input inverter. MP0 sets the fall through A_N: 0.42 um falls in 876 ps at ss, 0.64 um in 800 ps, 1.0 um in 747 ps and 1.3 um in 725 ps. 1.0 um sets the cell at 16 sites, because the lv band must end 1.80 um diagonally from the VDDH NWell. The nmos hardly matters and is kept at 0.3 um.
 
 The script's netlist has no parasitics, so the extracted figures are the ones that sign-off uses.
 
 zs_lsupen_1
 -----------
 
-zs_lsupen_1 shifts A up from VDD to VDDH and gates it with an enable at VDDH, X = A & EN. EN low holds X at VSS whatever A is, also while VDD is at 0 V and while VDDH ramps up, so one VDDH-side signal (ISO_N in cfgreg) can keep the output defined through every power mode. It is 16 sites wide (7.68 by 7.56 um, 58.1 um2) and contains hv devices only.
+zs_lsupen_1 shifts A up from VDD to VDDH and gates it with an enable at VDDH, X = A & EN. EN low holds X at VSS whatever A is, also while VDD is at 0 V and while VDDH ramps up, so one VDDH-side signal (ISO_N in cfgreg) can keep the output defined through every power mode. It is 18 sites wide (8.64 by 7.56 um, 65.3 um2).
 
-The cell is the shifter core of zs_lsup_1 (MN1, MN2, MP1, MP2 and MN4, with the same sizes) with an output NOR on VDDH, X = NOR(NB, EN_N). An hv inverter of EN on VDDH (MP6, MN6) makes EN_N. MP5, gated by EN_N, is in series with MP3 and cuts the pull-up off while EN is low, and MN5, also gated by EN_N, clamps X to VSS. EN_N follows VDDH up while EN is low, so the clamp turns on as soon as VDDH passes its threshold, independently of VDD and of the state of the core.
+The cell is the shifter core of zs_lsup_1 (MN0, MP0, MN1, MN2, MP1, MP2 and MN4, with the same sizes) with an output NOR on VDDH, X = NOR(NB, EN_N). An hv inverter of EN on VDDH (MP6, MN6) makes EN_N. MP5, gated by EN_N, is in series with MP3 and cuts the pull-up off while EN is low, and MN5, also gated by EN_N, clamps X to VSS. EN_N follows VDDH up while EN is low, so the clamp turns on as soon as VDDH passes its threshold, independently of VDD and of the state of the core.
 
 EN must be driven from a VDDH-level signal. A VDD-level signal on EN would leave MP6 partly on and the output at the mercy of MP6 against MN6. A is driven as for zs_lsup_1.
 
@@ -440,7 +577,7 @@ Ports
 Devices
 ~~~~~~~
 
-MN1, MN2, MP1, MP2 and MN4 are those of zs_lsup_1. Every device has m=1.
+MN0, MP0, MN1, MN2, MP1, MP2 and MN4 are those of zs_lsup_1. Every device has m=1.
 
 .. list-table::
    :header-rows: 1
@@ -500,4 +637,4 @@ The series pair MP5 and MP3 is 1.2 um each, so that the rise is not much slower 
 Layout
 ~~~~~~
 
-The lower row is that of zs_lsup_1 with MN6 placed between MN2 and MN1. In the upper row the series pair is one stack (VDDH, EN_N, XP, NB, X from the bottom) beside the keeper, MP6 sits beside the ntap1 under the stacks, and MN5 and MN3 share one stack with X in the middle (VSS, EN_N, X, NB, VSS). EN enters on a pad in the lower row and crosses the VDD rail in GatPoly to MP6, and EN_N crosses back in GatPoly to the output stack. NB reaches the lower row through a GatPoly strip between the keeper and the series stack. NA crosses on the same Metal2 hop as in zs_lsup_1, and the VDDH track is at x = 3.12 um (k = 6). The cell is two sites wider than zs_lsup_1 because the VDDH NWell holds MP6 and the 1.2 um series stack.
+The lower row is that of zs_lsup_1, the input inverter at the left edge and the pull-downs in one Activ, with MN6 placed right of them and the EN pin on a pad below MN6. In the upper row MN4 sits at the left as in zs_lsup_1, and the VDDH NWell holds the keeper, the series pair as one stack (VDDH, EN_N, XP, NB, X from the bottom) and, under them, the ntap1 and MP6. MN5 and MN3 share one stack right of the NWell with X in the middle (VSS, EN_N, X, NB, VSS), and the X pin is on its drain strip. NB runs as one GatPoly line from MN4 through MP1 to MP3 and MN3, and crosses the VDD rail in a GatPoly bar to a contact beside the A_N line, from which Metal1 runs to MN1's drain. EN reaches MP6 on MP6's own gate line, EN_N crosses back to the output stack in a GatPoly jumper, and NA crosses on the same Metal2 hop as in zs_lsup_1. The VDDH track is at x = 3.60 um (k = 7), over the keeper. The cell is two sites wider than zs_lsup_1 because the VDDH NWell holds MP6 and the 1.2 um series stack, and the output nmos right of it then needs NW.d1 plus 0.30 um to the right edge, 8.525 um in all.

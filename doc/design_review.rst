@@ -130,7 +130,7 @@ Findings made while building step 1
 Cases of the second review
 --------------------------
 
-These cases were raised by reading the plan and the specification. Each is recorded here as it applies to the plan. Parts that are not built yet stay on the pending list under their cell or block row (cell:zs_isolo_1, cell:zs_lsupen_1, cell:zs_lsdfrbp_1, block:cfgreg), because signoff's lock check accepts no new pending row other than a 'tool:' row.
+These cases were raised by reading the plan and the specification. Each is recorded here as it applies to the plan. Parts that are not built yet stay on the pending list under their cell or block row (cell:zs_isolo_1, cell:zs_lsdfrbp_1, block:cfgreg), because signoff's lock check accepts no new pending row other than a 'tool:' row.
 
 .. list-table::
    :header-rows: 1
@@ -159,16 +159,58 @@ These cases were raised by reading the plan and the specification. Each is recor
      - zs_lsup_1's A input drives an lv inverter. Either order of zs_lsupen_1 and zs_lsup_1 puts a VDDH-level X on that lv gate, which the models do not flag.
      - breaks a requirement
      - A of zs_lsup_1 and of zs_lsupen_1 must be driven only from VDD-level signals. Join the two outputs on the VDDH side (zs_hvisolo_1) and take EN from a VDDH-side signal that is low while VDD is off.
-     - not built yet (steps 2 and 4). The rule is stated in the cells page for zs_lsup_1.
+     - zs_lsupen_1 is built and the rule is stated in the cells page for both cells. The chaining rule in cfgreg is not built yet (step 4).
    * - 4
      - No corner pairs low VDD with high VDDH and cold
      - An up-shifter flips only when an hv nmos driven from VDD beats a keeper on VDDH. At ss, 1.08 V, 3.6 V and -40 C the keeper is strongest against the weakest pull-down.
      - breaks a requirement
-     - zs_lsup_1 is sized to write with margin there. The sizing study in the cells page gives a keeper limit of 2.18 times at that case and 1.92 times with sf devices, against 2.65 times at ss. The project's own rows lsup_swing_high_skew and lsup_swing_low_skew run the swing bench on the extracted cell at ss with temp -40 and vddh 3.6. The limits file is locked, so no corner was added to it. Every later up-shifter and level-shifting flip-flop must have the same pair of rows.
-     - fixed for zs_lsup_1
+     - Every up-shifter is sized to write with margin there, and the sizing study also runs that case with sf devices (Cells, zs_lsup_1, Sizing). The locked limits now hold swing rows at ss with temp -40 and vddh 3.6 for every up-shifting cell (lsup_, lsupen_ and lsdfrbp_swing_high_skew and _low).
+     - fixed for zs_lsup_1 and zs_lsupen_1, open for zs_lsdfrbp_1
    * - 5
      - The slow-clock bench misses false capture on a slow falling edge
      - A first inverter that switches above the NAND's threshold widens the pulse at a slow rising edge, and a slow falling edge then gives a second pulse that writes the latch.
      - breaks a requirement
      - Each slow-clock run must change D while CLK is high and then apply a falling edge of the same transition, for both data values, and count any change of Q as a failure.
      - not built yet (step 5)
+
+Review of the redrawn shifter core
+----------------------------------
+
+The first redraw of the shifter core used a common-gate input stage (MN2 with its gate on VDD and its source on A), a half-latch nmos for power-up, a template in which a cell without lv devices has no band of its own and the VDDH NWell covers only the upper row, and zs_lsupen_1 built on that core. The plan, that amendment and the requirements were given to one reviewer who had no part in them and who worked the cases below with schematic ngspice runs of their own. The findings led to the inverter input stage and the neighbour overhang of 0.30 um in the cells as committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 28 10 22 18
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - The write depended on the cell that drives A
+     - MN2's source is A, so the driver's pull-down is in series with MN2 against MP1. Driven by sg13g2_nand4_1 at the skew case the cell never switches, and a static current flows from VDDH into the driver. With sg13g2_inv_1 at skew_sf the fall takes 1.35 ns.
+     - breaks a requirement
+     - The lv input inverter is kept, so A reaches gates only.
+     - ``python -m zarva_lift.char.sizing --study drivers`` (Cells, zs_lsup_1, Input stage), which repeats the case for both stages with sg13g2_inv_1 and sg13g2_nand4_1.
+   * - 18
+     - A source-connected input cannot be described by a pin capacitance
+     - The falling edge takes back 38 fC through A at ss, so charge over swing gives tens of fF, and timing from that capacitance and a ramp disagrees with a real driver by about 100 ps on a path through an inv_1.
+     - costs quality
+     - The same as finding 17.
+     - The input stage study's A charge columns.
+   * - 19
+     - VDD fed an unpowered VDDH through A
+     - With VDDH off, VDD on and A high, MN2 conducts from A into NA and NA's junction into the VDDH NWell is forward biased. The reviewer's runs gave 0.7 uA per cell into VDDH held at 0 V, and a floating VDDH rising to 0.70 V at tt.
+     - breaks a requirement
+     - The same as finding 17.
+     - benches/vddh_off.sp with the rows lsup_vddh_off and lsupen_vddh_off (VDDH floating on 1 GOhm, VDD on, A high and then low, within 50 mV).
+   * - 20
+     - Some kit cells' NWell reaches further than 0.24 um into the neighbour
+     - sg13g2_o21ai_1, sg13g2_nor2b_1, sg13g2_dlhq_1 and sg13g2_slgcp_1 draw their band up to 0.30 um past their edges. Beside a zs cell whose VDDH NWell was 2.04 um from its edge, the gap is 1.74 um against NW.b1 1.80 um, and a gap nmos 0.86 um in is 0.56 um from that band against NW.d1 0.62 um. The abutment check named only cells that reach 0.24 um.
+     - breaks a requirement (routed DRC)
+     - Every spacing to a neighbour's band is taken from 0.30 um inside the outline (NEIGHBOUR_OVERHANG), and signoff's abutment check also places sg13g2_slgcp_1 and sg13g2_dlhq_1.
+     - tests/test_template.py, test_neighbour_overhang_covers_the_kit, which reads every cell of the kit's library, and the abutment check of ``signoff run``.
+
+The reviewer also worked these cases, which did not fail: the VDDH-first power-up with A driven by an unpowered inv_1 (X low, at most 2.6 nA for two cells at ff 125 C), core off after X high (kept at tt and ss, flips low at ff 125 C), A high while VDD falls, VDD off with A's driver powered, the rising-edge write at the skew case with MN4, the voltage on MN2, zs_lsupen_1's logic and its clamp in core off and VDDH first, ThickGateOx spacing between abutting and stacked zs cells, the spacing between VDDH NWells of neighbouring cells, the NWell and ThickGateOx margins to the ptap1 strips, and the pSD pattern at the edges. These runs were the reviewer's own and are not part of the project.

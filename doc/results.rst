@@ -4,7 +4,7 @@ Results
 zs_lsup_1 against the kit's level shifter
 -----------------------------------------
 
-The kit's nearest cell is sg13g2_LevelUp from the IO library, the up-shifter inside the kit's IO pads. It has the circuit of the first zs_lsup_1 (lv input inverter, hv pull-downs, cross-coupled hv pmos keeper, hv output inverter) and is not a row cell. Both cells were extracted by Magic through signoff and simulated with the same testbench at 100 ps input transition (20 to 80%) into 10 fF. Delay is from 50% of VDD at the input to 50% of VDDH at the output.
+The kit's nearest cell is sg13g2_LevelUp from the IO library, the up-shifter inside the kit's IO pads. It has the circuit of zs_lsup_1 without the half latch (lv input inverter, hv pull-downs, cross-coupled hv pmos keeper, hv output inverter) and is not a row cell. Both cells were extracted by Magic through signoff and simulated with the same testbench at 100 ps input transition (20 to 80%) into 10 fF. Delay is from 50% of VDD at the input to 50% of VDDH at the output.
 
 .. list-table::
    :header-rows: 1
@@ -14,39 +14,39 @@ The kit's nearest cell is sg13g2_LevelUp from the IO library, the up-shifter ins
      - first zs_lsup_1
      - sg13g2_LevelUp
    * - sites
-     - 14
+     - 16
      - 19
      - not a row cell
    * - area (um2)
-     - 50.80
+     - 58.06
      - 68.95
      - 95.19 (65.67 between its rails)
    * - A to X rise at ss (ps)
-     - 441.0
+     - 472.7
      - 751.9
      - 1374.6
    * - A to X fall at ss (ps)
-     - 691.8
+     - 796.7
      - 877.4
      - 1294.6
    * - A to X rise at tt (ps)
-     - 238.1
+     - 249.7
      - 333.9
      - 559.6
    * - A to X fall at tt (ps)
-     - 417.0
+     - 469.4
      - 460.5
      - 630.7
 
 ss is process ss, VDD 1.08 V, VDDH 3.0 V, 125 C, and tt is 1.2 V, 3.3 V, 25 C. The figures of zs_lsup_1 and sg13g2_LevelUp were made by these runs on the extracted netlists, at the commit that redrew the shifter core:
 
-* zs_lsup_1: ``signoff sim signoff/zarva.toml lsup_delay --corner ss`` and ``--corner tt`` (benches/lsup_delay.sp). The same figures appear in the rows lsup_rise and lsup_fall of ``signoff run signoff/zarva.toml``, which hold the redrawn cell to the first layout's figures at ss (752 and 877 ps), and in the stretch rows lsup_rise_aim and lsup_fall_aim, which report the aim of 670 ps on both edges. The rise meets the aim. The fall misses it by 22 ps.
+* zs_lsup_1: ``signoff sim signoff/zarva.toml lsup_delay --corner ss`` and ``--corner tt`` (benches/lsup_delay.sp). The same figures appear in the rows lsup_rise and lsup_fall of ``signoff run signoff/zarva.toml``, which hold the redrawn cell to the first layout's figures at ss (752 and 877 ps), and in the stretch rows lsup_rise_aim and lsup_fall_aim, which report the aim of 670 ps on both edges. The rise meets the aim. The fall misses it by 127 ps.
 * sg13g2_LevelUp: ``signoff sim signoff/kit_levelup.toml levelup_delay --corner ss`` and ``--corner tt`` (benches/levelup_delay.sp, the same measurement with the kit cell's port order). signoff/kit_levelup.toml only names the kit's IO GDS and CDL for this comparison and is not a sign-off configuration.
 * The first zs_lsup_1's column is copied from the results of the commit before the redraw, made by the same commands on that layout.
 
-The fall of the redrawn cell is set by MP2 charging NB (383 ps of the 692 ps at ss, from A to NB at half of VDDH in the extracted netlist), and NB carries the gates of the output stage, of MP1 and of MN4. A wider keeper would charge it sooner but costs write margin at skew_sf, and a wider MP2 alone would need a wider keeper Activ than the 14 sites leave room for (Cells, zs_lsup_1, Layout).
+The fall is set mostly by MP2 charging NB once NA has fallen, and NB carries the gates of the output stage, of MP1 and of MN4. A wider keeper would charge it sooner but costs write margin at skew_sf, and the common-gate input, 101 ps faster on the fall in the schematic study, was given up for the reasons in Cells, zs_lsup_1, Input stage. The tt fall is 9 ps slower than the first layout's, while every ss figure is faster.
 
-The area of zs_lsup_1 is signoff's figure zs_lsup_1.area_um2, its prBoundary of 14 sites (6.72 by 7.56 um). sg13g2_LevelUp has no prBoundary, so signoff's figure (``signoff run signoff/kit_levelup.toml --only lvs``) is the bounding box of all its layers, NWell included. Its Metal1 spans 3.51 by 18.71 um, which is the second figure. The kit cell also needs its own 18.6 um tall slot, while zs_lsup_1 sits in two core rows and abuts the kit's row cells.
+The area of zs_lsup_1 is signoff's figure zs_lsup_1.area_um2, its prBoundary of 16 sites (7.68 by 7.56 um), one site more than the 15 it was meant to keep (Cells, zs_lsup_1, Layout). sg13g2_LevelUp has no prBoundary, so signoff's figure (``signoff run signoff/kit_levelup.toml --only lvs``) is the bounding box of all its layers, NWell included. Its Metal1 spans 3.51 by 18.71 um, which is the second figure. The kit cell also needs its own 18.6 um tall slot, while zs_lsup_1 sits in two core rows and abuts the kit's row cells.
 
 Energy and leakage are not measured on the extracted cells yet. They come with characterisation. The schematic figures of the input stage study are in Cells, zs_lsup_1, Input stage.
 
@@ -60,19 +60,19 @@ zs_lsupen_1
      - ss
      - tt
    * - A to X rise, EN high (ps)
-     - 569.4
-     - 313.1
+     - 562.8
+     - 307.2
    * - A to X fall, EN high (ps)
-     - 753.3
-     - 452.1
+     - 827.0
+     - 482.3
    * - X with VDD at 0 V, EN low, 1 uA into X (mV)
-     - 2.79
+     - 2.80
      - 1.82
    * - X with VDD and A high, EN low, 1 uA into X (mV)
      - 2.92
      - 1.86
 
-The area is 58.06 um2 (16 sites). The delays come from ``signoff sim signoff/zarva.toml lsupen_delay --corner ss`` and ``--corner tt`` (benches/lsupen_delay.sp), and the clamp figures from ``signoff sim signoff/zarva.toml clamp`` at the same corners (benches/clamp.sp, rows lsupen_clamp_vdd_off and lsupen_clamp_vdd_on). The kit has no level shifter with an enable. Its nearest pair, an sg13g2_LevelUp and an sg13g2_and2_1 on VDDH, is not a row arrangement and was not measured.
+The area is 65.32 um2 (18 sites). The delays come from ``signoff sim signoff/zarva.toml lsupen_delay --corner ss`` and ``--corner tt`` (benches/lsupen_delay.sp), and the clamp figures from ``signoff sim signoff/zarva.toml clamp`` at the same corners (benches/clamp.sp, rows lsupen_clamp_vdd_off and lsupen_clamp_vdd_on). The kit has no level shifter with an enable. Its nearest pair, an sg13g2_LevelUp and an sg13g2_and2_1 on VDDH, is not a row arrangement and was not measured.
 
 Power modes
 -----------
@@ -95,7 +95,7 @@ Every figure below is from ``signoff sim signoff/zarva.toml BENCH --corner ss`` 
    * - powerup, VDDH current of zs_lsup_1 at the same times (nA)
      - lsup_powerup_iddh
      - at most 10
-     - 0.074, 0.074
+     - 0.073, 0.073
      - 0.0008, 0.0008
    * - powerup, X of zs_lsupen_1, EN low (mV)
      - lsupen_powerup_low
@@ -112,6 +112,16 @@ Every figure below is from ``signoff sim signoff/zarva.toml BENCH --corner ss`` 
      - -50 to 50
      - 0.00002
      - 0.0000001
+   * - vddh_off, VDDH of zs_lsup_1 floating on 1 GOhm with VDD on, A high and then low (mV)
+     - lsup_vddh_off
+     - -50 to 50
+     - -0.0006, -0.075
+     - 0.35, 0.045
+   * - vddh_off, the same for zs_lsupen_1 with EN low (mV)
+     - lsupen_vddh_off
+     - -50 to 50
+     - 0.009, -0.059
+     - 0.68, 0.047
    * - swing, VDDH minus X high and X low, zs_lsup_1 (mV)
      - lsup_swing_high, lsup_swing_low
      - -10 to 10
@@ -130,7 +140,7 @@ The first zs_lsup_1, with its pmos-only keeper, settled with X near 1.1 V and dr
 Sign-off state
 --------------
 
-``signoff run signoff/zarva.toml`` ends in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for zs_lsup_1 and zs_lsupen_1. routed, liberty, arcs and the spec rows of cells that are not drawn yet stay open on the pending list. The faults check plants four faults: hv_pulldown_contact (MN1's left source contacts removed) and lsupen_pins_swapped (A and EN pins swapped) are caught by lvs, rule_nudged_table by ``zarva-lift rules check``, and rule_nudged_layout (Gat.a3 set to 0.445 um) by drc.
+``signoff run signoff/zarva.toml`` ends in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for zs_lsup_1 and zs_lsupen_1. The abutment check places both cells beside sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_fill_1, sg13g2_slgcp_1 and sg13g2_dlhq_1. routed, liberty, arcs and the spec rows of cells that are not drawn yet stay open on the pending list. The faults check plants four faults: hv_pulldown_contact (the contacts of the source shared by MN2 and MN1 removed) and lsupen_pins_swapped (the A and EN pin labels swapped) are caught by lvs, rule_nudged_table by ``zarva-lift rules check``, and rule_nudged_layout (Gat.a3 set to 0.445 um) by drc.
 
 CI time
 -------

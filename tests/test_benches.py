@@ -212,3 +212,28 @@ def test_clamp_bench_prints_nothing_past_an_abort(tmp_path):
     figures = run_bench("clamp.sp", resistor_cell(12e3, abort_at("5u")), tmp_path)
     assert "lsupen_x_mv" not in figures
     assert "lsupen_x_vdd_on_mv" not in figures
+
+
+# VDDH unpowered
+
+# a path from A into VDDH, made of a resistor, against the bench's 1 GOhm to ground
+def leaky_cell(name, ports, resistance, extra=""):
+    return f"\n.subckt {name} {ports}\nRLEAK A VDDH {resistance}\n{extra}\n.ends\n"
+
+
+@pytest.mark.parametrize("lsup,lsupen", [(1e9, 3e9), (3e9, 1e9)])
+def test_vddh_off_bench_reads_the_floating_supply(lsup, lsupen, tmp_path):
+    cells = leaky_cell("zs_lsup_1", LSUP_PORTS, lsup) + leaky_cell("zs_lsupen_1", LSUPEN_PORTS, lsupen)
+    figures = run_bench("vddh_off.sp", cells, tmp_path)
+
+    # A at 1.08 V divides against 1 GOhm, then A low leaves VDDH at 0
+    high = lambda resistance: 1.08 * 1e9 / (1e9 + resistance) * 1e3
+    assert figures["lsup_vddh_mv"] == pytest.approx([high(lsup), 0], abs=0.5)
+    assert figures["lsupen_vddh_mv"] == pytest.approx([high(lsupen), 0], abs=0.5)
+
+
+def test_vddh_off_bench_prints_nothing_past_an_abort(tmp_path):
+    cells = leaky_cell("zs_lsup_1", LSUP_PORTS, 1e9, abort_at("70u")) + leaky_cell("zs_lsupen_1", LSUPEN_PORTS, 1e9)
+    figures = run_bench("vddh_off.sp", cells, tmp_path)
+    assert len(figures["lsup_vddh_mv"]) == 1
+    assert len(figures["lsupen_vddh_mv"]) == 1

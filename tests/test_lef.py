@@ -10,12 +10,10 @@ from zarva_lift.lef import LefError, cell_lef
 from zarva_lift.template import HEIGHT, RAIL_HALF, ROW_HEIGHT
 
 # zs_lsup_1 as drawn, in um2, from its device table; update with the layout
-# A gates: MN1, two fingers of 2.0 x 0.45 = 1.8
-LSUP_A_GATE = 1.8
-# A diffusion: MN2's two source ends, 2 x 2.0 x (Cnt.f + Cnt.a + Cnt.c) = 2 x 2.0 x 0.34
-LSUP_A_DIFF = 1.36
-# X: MP3's two drain ends, 2 x 0.56 x 0.34, and MN3's shared drain, 0.4 x (2 Cnt.f + Cnt.a) = 0.4 x 0.38
-LSUP_X_DIFF = 0.3808 + 0.152
+# A gates: MN0 0.3 x 0.13, MP0 1.0 x 0.13 and MN1's two fingers, 3.9 x 0.45
+LSUP_A_GATE = 0.039 + 0.13 + 1.755
+# X: MP3's two drain ends, 2 x 0.56 x (Cnt.f + Cnt.a + Cnt.c), and MN3's shared drain, 0.4 x (2 Cnt.f + Cnt.a)
+LSUP_X_DIFF = 2 * 0.56 * 0.34 + 0.4 * 0.38
 
 STUB_PINS = [("A", "INPUT"), ("X", "OUTPUT"), ("VDD", "INOUT"), ("VDDH", "INOUT"), ("VSS", "INOUT")]
 
@@ -63,7 +61,7 @@ def antenna(text, pin, keyword):
 def test_lsup_antenna(drawn):
     text = cell_lef(drawn, "zs_lsup_1")
     assert antenna(text, "A", "ANTENNAGATEAREA") == pytest.approx(LSUP_A_GATE, abs=1e-3)
-    assert antenna(text, "A", "ANTENNADIFFAREA") == pytest.approx(LSUP_A_DIFF, abs=1e-3)
+    assert antenna(text, "A", "ANTENNADIFFAREA") is None
     assert antenna(text, "X", "ANTENNADIFFAREA") == pytest.approx(LSUP_X_DIFF, abs=1e-3)
     assert antenna(text, "X", "ANTENNAGATEAREA") is None
     for pin in ("VDD", "VDDH", "VSS"):
@@ -294,7 +292,7 @@ def test_lsupen_antenna(tmp_path):
     generator("zs_lsupen_1")().write_gds(str(path))
     text = cell_lef(path, "zs_lsupen_1")
     assert antenna(text, "A", "ANTENNAGATEAREA") == pytest.approx(LSUP_A_GATE, abs=1e-3)
-    assert antenna(text, "A", "ANTENNADIFFAREA") == pytest.approx(LSUP_A_DIFF, abs=1e-3)
+    assert antenna(text, "A", "ANTENNADIFFAREA") is None
     assert antenna(text, "EN", "ANTENNAGATEAREA") == pytest.approx(LSUPEN_EN_GATE, abs=1e-3)
     assert antenna(text, "EN", "ANTENNADIFFAREA") is None
     assert antenna(text, "X", "ANTENNADIFFAREA") == pytest.approx(LSUPEN_X_DIFF, abs=1e-3)

@@ -151,3 +151,25 @@ def test_charge_matches_a_hand_calculation():
     result = sizing.cycle(stand_in("CA A VSS 10f\n" + HOLD), "ss")
     assert result["q_rise_fc"] == pytest.approx(10 * 1.08, rel=0.02)
     assert result["q_fall_fc"] == pytest.approx(10 * 1.08, rel=0.02)
+
+
+def test_driven_deck_inverts_the_stimulus_for_a_kit_driver(monkeypatch):
+    decks = []
+
+    def ngspice(deck):
+        decks.append(deck)
+        return "x_high = 3.0\nx_low = 0\nrise = 5e-10\nfall = 7e-10\n"
+
+    monkeypatch.setattr(sizing, "ngspice", ngspice)
+    sizing.driven("", "ideal", "ss")
+    sizing.driven("", "sg13g2_nand4_1", "ss")
+    ideal, kit = decks
+    assert "VA A 0 PWL(0 0 1n 0" in ideal and "Xdrive" not in ideal
+    assert "VA AIN 0 PWL(0 {vdd} 1n {vdd}" in kit
+    assert "Xdrive A AIN VDD VDD VDD VDD VSS sg13g2_nand4_1" in kit
+    assert "sg13g2_stdcell.spice" in kit
+
+
+def test_driven_needs_a_known_driver():
+    with pytest.raises(KeyError):
+        sizing.driven("", "sg13g2_nokit_1", "ss")

@@ -8,7 +8,7 @@ from zarva_lift.rules import RULES, rule
 from zarva_lift.template import HEIGHT, SITE_WIDTH, Template, TemplateError
 
 # lv Activ ends at 1.00 and its gate at 0.80, so the lv band ends at 1.31
-FRAME = Template(19, 1.00, 0.80, (3.11, 7.08), 4.50)
+FRAME = Template(19, 1.00, 0.80, (3.11, 7.02), 4.50)
 
 
 def frame(left, right):
@@ -38,7 +38,7 @@ def test_edge_follows_rule(monkeypatch, edge, name, value, before, after):
 
 def test_validate_at_the_limits():
     left = round(FRAME.lv_nwell_right + rule("NW.b1"), 3)
-    right = round(FRAME.width - 0.24 - rule("NW.b1"), 3)
+    right = round(FRAME.width - 0.30 - rule("NW.b1"), 3)
     assert (left, right) == pytest.approx(FRAME.hv_nwell)
     frame(left, right).validate()
 
@@ -50,8 +50,8 @@ def test_validate_left_too_close():
 
 
 def test_validate_right_too_close():
-    right = round(FRAME.width - 0.24 - rule("NW.b1") + GRID, 3)
-    with pytest.raises(TemplateError, match=r"hv NWell ending at x = 7\.085 is closer than NW\.b1 to the neighbour's band"):
+    right = round(FRAME.width - 0.30 - rule("NW.b1") + GRID, 3)
+    with pytest.raises(TemplateError, match=r"hv NWell ending at x = 7\.025 is closer than NW\.b1 to the neighbour's band"):
         frame(FRAME.hv_nwell[0], right).validate()
 
 
@@ -172,7 +172,7 @@ def test_five_nm_grid(drawn):
 
 # a cell without lv devices, where the neighbours' bands are the nearest other NWell
 
-BARE = Template(14, None, None, (2.04, 4.68), 4.06, (3.54, 7.17))
+BARE = Template(15, None, None, (2.10, 5.10), 4.48, (3.54, 7.17))
 
 
 def bare(left, right, span=(3.54, 7.17)):
@@ -180,7 +180,7 @@ def bare(left, right, span=(3.54, 7.17)):
 
 
 def test_bare_at_the_limits():
-    assert BARE.lv_nwell_right == pytest.approx(0.24)
+    assert BARE.lv_nwell_right == pytest.approx(0.30)
     assert (BARE.tgo_left, BARE.tgo_right) == pytest.approx((0.43, BARE.width - 0.43))
     BARE.validate()
 
@@ -188,8 +188,8 @@ def test_bare_at_the_limits():
 @pytest.mark.parametrize(
     "left, right, message",
     [
-        (2.035, 4.68, r"hv NWell at x = 2\.035 is closer than NW\.b1 to the neighbour's band ending at 0\.24"),
-        (2.04, 4.685, r"hv NWell ending at x = 4\.685 is closer than NW\.b1 to the neighbour's band"),
+        (2.095, 5.10, r"hv NWell at x = 2\.095 is closer than NW\.b1 to the neighbour's band ending at 0\.300$"),
+        (2.10, 5.105, r"^hv NWell ending at x = 5\.105 is closer than NW\.b1 to the neighbour's band at 6\.900"),
     ],
     ids=["left", "right"],
 )
@@ -200,6 +200,31 @@ def test_bare_nwell_too_close(left, right, message):
 
 @pytest.mark.parametrize("span", [(0.385, 7.17), (3.54, 7.175)], ids=["bottom", "top"])
 def test_bare_nwell_too_close_to_a_tap(span):
-    bare(2.04, 4.68, (0.39, 7.17)).validate()
+    bare(2.10, 5.10, (0.39, 7.17)).validate()
     with pytest.raises(TemplateError, match=r"within NW\.f of a ptap1 strip"):
-        bare(2.04, 4.68, span).validate()
+        bare(2.10, 5.10, span).validate()
+
+
+def test_neighbour_overhang_covers_the_kit():
+    import os
+    from pathlib import Path
+
+    from zarva_lift.template import NEIGHBOUR_OVERHANG
+
+    gds = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    assert gds.is_file(), f"kit cell library missing: {gds}"
+    layout = db.Layout()
+    layout.read(str(gds))
+    well, outline = layout.find_layer(*LAYERS["NWell"]), layout.find_layer(*LAYERS["prBoundary"])
+    widest = {}
+    for cell in layout.each_cell():
+        bounds = db.Region(cell.begin_shapes_rec(outline)).bbox()
+        wells = db.Region(cell.begin_shapes_rec(well)).bbox()
+        if bounds.empty() or wells.empty():
+            continue
+        widest[cell.name] = max(bounds.left - wells.left, wells.right - bounds.right) * layout.dbu
+    assert len(widest) > 50
+    name = max(widest, key=widest.get)
+    assert widest[name] <= NEIGHBOUR_OVERHANG + 1e-9, (name, widest[name])
+    # the kit's own pattern stays at 0.24 um for most cells, so the bound is not loose by accident
+    assert widest[name] > 0.24 + 1e-9

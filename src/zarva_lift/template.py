@@ -12,6 +12,8 @@ RAIL_HALF = 0.22
 # the kit's row pattern, as its cells draw it
 BAND = (1.75, 5.81)
 BAND_OVERHANG = 0.24
+# some kit cells reach further, up to 0.30 um (sg13g2_slgcp_1), so spacings to a neighbour's band use this
+NEIGHBOUR_OVERHANG = 0.30
 TAP_HALF = 0.15
 PSD_BANDS = ((-0.18, 0.18), (1.76, 3.60), (3.96, 5.80), (HEIGHT - 0.18, HEIGHT + 0.18))
 PSD_OVERHANG = 0.07
@@ -45,6 +47,7 @@ class Template:
     hv_nwell: tuple
     hv_activ_right: float
     hv_nwell_y: tuple = None
+    tgo_notch: tuple = None
 
     @property
     def has_lv(self):
@@ -58,7 +61,7 @@ class Template:
     def lv_nwell_right(self):
         # without an lv column the left neighbour's band is the nearest other NWell
         if not self.has_lv:
-            return BAND_OVERHANG
+            return NEIGHBOUR_OVERHANG
         return snap_up(self.lv_activ_right + rule("NW.c"))
 
     @property
@@ -120,7 +123,7 @@ class Template:
         lowest = snap_up(TAP_HALF + rule("NW.f"))
         if self.hv_nwell_bottom < lowest - 1e-9 or self.hv_nwell_top > HEIGHT - lowest + 1e-9:
             problems.append(f"hv NWell y span {self.hv_nwell_bottom:.3f} to {self.hv_nwell_top:.3f} comes within NW.f of a ptap1 strip")
-        neighbour = self.width - BAND_OVERHANG
+        neighbour = self.width - NEIGHBOUR_OVERHANG
         if neighbour - right < rule("NW.b1") - 1e-9:
             problems.append(f"hv NWell ending at x = {right:.3f} is closer than NW.b1 to the neighbour's band at {neighbour:.3f}")
         if self.tgo_right > self.width - rule("TGO.b"):
@@ -164,7 +167,13 @@ class Template:
                 canvas.rect("pSD", -PSD_OVERHANG, low, psd_right, high)
                 canvas.rect("pSD", width - stub, low, width + PSD_OVERHANG, high)
 
-        canvas.rect("ThickGateOx", self.tgo_left, self.tgo_bottom, self.tgo_right, self.tgo_top)
+        # a notch keeps the oxide off lv devices drawn by the cell in its lower left corner
+        if self.tgo_notch:
+            x, y = self.tgo_notch
+            canvas.rect("ThickGateOx", x, self.tgo_bottom, self.tgo_right, y)
+            canvas.rect("ThickGateOx", self.tgo_left, y, self.tgo_right, self.tgo_top)
+        else:
+            canvas.rect("ThickGateOx", self.tgo_left, self.tgo_bottom, self.tgo_right, self.tgo_top)
 
     def tap_contacts(self, canvas, x0, x1, y):
         size = rule("Cnt.a")

@@ -1,12 +1,12 @@
 import math
 from dataclasses import dataclass
 
-from ..devices import Stack, contact_row, end_region
+from ..devices import Stack, contact_row, end_region, gate_length, shared_region
 from ..geometry import Box, Canvas, snap, snap_up
 from ..rules import rule
-from ..template import BAND_OVERHANG, HEIGHT, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TAP_HALF, Template, hv_activ_bottom
+from ..template import HEIGHT, NEIGHBOUR_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TAP_HALF, Template
 from . import zs_lsup_1
-from .zs_lsup_1 import contact, landing, long_gate_nmos, poly_contact
+from .zs_lsup_1 import box_distance, contact, input_column, landing, long_gate_nmos, poly_contact, pull_downs
 
 
 @dataclass
@@ -27,7 +27,14 @@ def single_gate(canvas, x, y, width, length):
     for centre in (x + rule("Cnt.c") + rule("Cnt.a") / 2, activ.x1 - rule("Cnt.c") - rule("Cnt.a") / 2):
         cuts = contact_row(canvas, centre, y, y + width, False)
         metals.append(canvas.rect("Metal1", cuts[0].x0 - cap, cuts[0].y0, cuts[0].x1 + cap, cuts[-1].y1))
-    return metals[0], gate, metals[1]
+    return activ, metals[0], gate, metals[1]
+
+
+def check_spacing(shapes, others, space, what):
+    for shape in shapes:
+        for other in others:
+            if box_distance(shape, other) < space - 1e-9:
+                raise ValueError(f"{what}: {shape} and {other} closer than {space}")
 
 
 def draw(sizes=None, name="zs_lsupen_1"):
@@ -35,111 +42,131 @@ def draw(sizes=None, name="zs_lsupen_1"):
     canvas = Canvas(name)
     m1_space = rule("M1.b")
     gate_clear = rule("Cnt.e")
+    poly_space = rule("Gat.b")
     poly_clear = rule("Gat.d")
     half_cut = rule("Cnt.a") / 2
     pad_half = half_cut + rule("Cnt.d")
     strip = rule("M1.a") / 2
     pin_half = rule("V1.a") / 2 + rule("V1.c")
+    spacing = rule("NW.b1")
     end = end_region()
 
-    # ntap row, MP6 as low as M1.b from the rail allows
-    # the ntap reaches down to MP6's bottom, because at zs_lsup_1's height it falls short of Act.d
-    nwell_left = snap_up(BAND_OVERHANG + rule("NW.b1"))
-    left = snap_up(nwell_left + rule("NW.c1"))
+    lv = input_column(canvas, sizes)
+    band_low, band_strip = lv["band"]
+
+    # MP6 and the ntap as low as the VDD rail allows, the stacks above them
+    # the VDDH and EN_N lines at MP6's level keep M1.e from the rail, because they run beside it for more than 1 um
     enable_bottom = snap_up(ROW_HEIGHT + RAIL_HALF + m1_space - rule("Cnt.c"))
-    tap_top = snap_up(ROW_HEIGHT + RAIL_HALF + m1_space + rule("M1.c1") + rule("Cnt.a") + rule("Cnt.c"))
-    tap_length = snap_up(rule("Act.d") / (tap_top - enable_bottom))
-    ntap = canvas.rect("Activ", left, enable_bottom, left + tap_length, tap_top)
-    tap_y = tap_top - rule("Cnt.c") - half_cut
-    tap_cuts = contact_row(canvas, tap_y, ntap.x0, ntap.x1, True)
-    tap_metal = canvas.rect("Metal1", tap_cuts[0].x0 - rule("M1.c1"), tap_cuts[0].y0, tap_cuts[-1].x1 + rule("M1.c1"), tap_cuts[0].y1)
-    stack_bottom = snap_up(max(tap_top + max(rule("Act.b"), rule("pSD.d1") + rule("pSD.c")),
-                               enable_bottom + sizes.enable_p + rule("Gat.c") + poly_clear))
-
-    # NB reaches the lower row through a strip between the ntap and MP6, not down the
-    # corridor as in zs_lsup_1, because EN_N crosses the corridor below NB
-    nb_strip = (snap(ntap.x1 + poly_clear), snap(ntap.x1 + poly_clear + rule("Gat.a")))
-
-    # keeper, then the series stack VDDH | EN_N | XP | NB | X from the bottom
-    keeper = Stack("hv_pmos", (left, stack_bottom), sizes.keeper, ["NB", "NA"], horizontal=True).place(canvas)
-    k_na, k_vddh, k_nb = keeper.regions
-    gate_nb, gate_na = keeper.gate_boxes
-    if keeper.activ.y1 + rule("NW.c1") > HEIGHT - snap_up(TAP_HALF + rule("NW.f")) + 1e-9:
-        raise ValueError("keeper does not fit under the top of the VDDH NWell")
-    series_left = snap_up(nb_strip[1] + rule("Gat.b") + rule("Gat.c"))
-    series = Stack("hv_pmos", (series_left, stack_bottom), sizes.series_p, ["EN_N", "NB"], horizontal=True).place(canvas)
-    s_vddh, s_mid, s_x = series.regions
-    s_gate_en, s_gate_nb = series.gate_boxes
-    p_right = series.activ.x1
-
-    # MP6, VDDH | EN | EN_N
-    enable_left = snap(nb_strip[1] + poly_clear)
-    p6_vddh, p6_gate, p6_en_n = single_gate(canvas, enable_left, enable_bottom, sizes.enable_p, rule("Gat.a4"))
-    if p6_en_n.x1 > p_right:
-        raise ValueError("MP6 reaches past the series stack")
-
-    nwell_right = snap_up(p_right + rule("NW.c1"))
-    nwell_bottom = snap(enable_bottom - rule("NW.c1"))
+    low_line_y = snap_up(ROW_HEIGHT + RAIL_HALF + rule("M1.e") + half_cut)
+    stack_bottom = snap_up(max(enable_bottom + sizes.enable_p + rule("Gat.c") + poly_clear,
+                               low_line_y + half_cut + rule("Cnt.c") + max(rule("Act.b"), rule("pSD.d1") + rule("pSD.c"))))
+    well_bottom = snap(stack_bottom - rule("NW.c1"))
     nwell_top = round(HEIGHT - snap_up(TAP_HALF + rule("NW.f")), 3)
 
-    # output nmos, VSS | EN_N | X | NB | VSS
-    out_n_left = snap_up(nwell_right + rule("NW.d1"))
-    out_n = Stack("hv_nmos", (out_n_left, stack_bottom), sizes.out_n, ["EN_N", "NB"], horizontal=True).place(canvas)
+    # VDDH NWell as far left as NW.b1 from the lv band and the neighbour's band allows
+    rise = well_bottom - band_low.y1
+    reach = math.sqrt(max(0.0, spacing ** 2 - rise ** 2))
+    nwell_left = snap_up(max(NEIGHBOUR_OVERHANG + spacing, band_strip.x1 + spacing, band_low.x1 + reach))
+    left = snap_up(nwell_left + rule("NW.c1"))
+
+    # keeper NB | NA | VDDH | NB | NA from the bottom, so NB is the upper gate line
+    keeper = Stack("hv_pmos", (left, stack_bottom), sizes.keeper, ["NA", "NB"], horizontal=True).place(canvas)
+    k_nb, k_vddh, k_na = keeper.regions
+    gate_na, gate_nb = keeper.gate_boxes
+    if keeper.activ.y1 + rule("NW.c1") > nwell_top + 1e-9:
+        raise ValueError("keeper does not fit under the top of the VDDH NWell")
+
+    # series stack VDDH | EN_N | XP | NB | X, its NB gate in line with the keeper's
+    gap = snap_up(2 * rule("Gat.c") + poly_space)
+    series = Stack("hv_pmos", (snap(keeper.activ.x1 + gap), stack_bottom), sizes.series_p, ["EN_N", "NB"], horizontal=True).place(canvas)
+    s_vddh, s_mid, s_x = series.regions
+    s_gate_en, s_gate_nb = series.gate_boxes
+    canvas.rect("GatPoly", gate_nb.x1 - 0.01, gate_nb.y0, s_gate_nb.x0 + 0.01, gate_nb.y1)
+
+    # ntap under the stacks, then MP6 VDDH | EN | EN_N
+    # the ntap is as short as its contact allows and takes Act.d in its height
+    tap_top = snap(stack_bottom - max(rule("Act.b"), rule("pSD.d1") + rule("pSD.c")))
+    tap_length = snap_up(2 * rule("Cnt.c") + rule("Cnt.a"))
+    tap_bottom = snap(tap_top - snap_up(rule("Act.d") / tap_length))
+    rise = tap_bottom - rule("NW.e1") - band_low.y1
+    reach = math.sqrt(max(0.0, spacing ** 2 - rise ** 2))
+    tap_left = snap_up(max(band_low.x1 + reach, band_strip.x1 + spacing) + rule("NW.e1"))
+    ntap = canvas.rect("Activ", tap_left, tap_bottom, tap_left + tap_length, tap_top)
+    contact(canvas, ntap.cx, low_line_y)
+    enable_left = snap_up(ntap.x1 + max(rule("Act.b"), rule("pSD.d1") + rule("pSD.c")))
+    p6_activ, p6_vddh, p6_gate, p6_en_n = single_gate(canvas, enable_left, enable_bottom, sizes.enable_p, gate_length("hv_pmos"))
+    p_right = max(series.activ.x1, p6_activ.x1)
+
+    nwell_right = snap_up(p_right + rule("NW.c1"))
+    low_well = canvas.rect("NWell", ntap.x0 - rule("NW.e1"), ntap.y0 - rule("NW.e1"), nwell_right, well_bottom + 0.01)
+    wells = [Box(nwell_left, well_bottom, nwell_right, nwell_top), low_well]
+    check_spacing(wells, lv["band"], spacing, "VDDH NWell and lv band")
+
+    # output nmos VSS | EN_N | X | NB | VSS, gates in line with the series stack's
+    out_n = Stack("hv_nmos", (snap_up(nwell_right + rule("NW.d1")), stack_bottom), sizes.out_n, ["EN_N", "NB"], horizontal=True).place(canvas)
     n_vss_low, n_x, n_vss_high = out_n.regions
     n_gate_en, n_gate_nb = out_n.gate_boxes
-
-    # gates across the corridor, EN_N down to the rail, NB up to a pad
-    corridor_x = snap(p_right + poly_clear + pad_half)
     canvas.rect("GatPoly", s_gate_en.x1 - 0.01, s_gate_en.y0, n_gate_en.x0 + 0.01, s_gate_en.y1)
-    canvas.rect("GatPoly", s_gate_nb.x1 - 0.01, s_gate_nb.y0, n_gate_nb.x0 + 0.01, s_gate_nb.y1)
-    nb_pad_y = snap(max(series.activ.y1, keeper.activ.y1) + gate_clear + half_cut)
-    canvas.rect("GatPoly", corridor_x - pad_half, s_gate_nb.y0, corridor_x + pad_half, nb_pad_y + pad_half)
-    _, nb_high_metal = poly_contact(canvas, corridor_x, nb_pad_y, vertical=False)
-    jog_bottom = snap(ROW_HEIGHT - pad_half)
-    canvas.rect("GatPoly", corridor_x - pad_half, jog_bottom, corridor_x + pad_half, s_gate_en.y1)
-    _, en_n_high_metal = poly_contact(canvas, corridor_x, tap_y, vertical=False)
+    canvas.rect("GatPoly", s_gate_nb.x1 - 0.01, max(s_gate_nb.y0, n_gate_nb.y0), n_gate_nb.x0 + 0.01, min(s_gate_nb.y1, n_gate_nb.y1))
 
-    # keeper NB gate into the strip
-    canvas.rect("GatPoly", gate_nb.x1 - 0.01, gate_nb.y0, nb_strip[1], gate_nb.y1)
+    # half-latch nmos in the upper left, NA | NB | VSS from the bottom, its gate on the NB line
+    kn_bottom = snap(gate_nb.y0 - end)
+    rise = kn_bottom - band_strip.y1
+    clear = math.sqrt(max(0.0, rule("NW.d1") ** 2 - rise ** 2))
+    kn_na, kn_vss, kn_gate = long_gate_nmos(canvas, (snap_up(max(NEIGHBOUR_OVERHANG + rule("NW.d1"), band_strip.x1 + clear)), kn_bottom),
+                                            sizes.keeper_n, sizes.keeper_n_length)
+    if kn_gate.x1 + rule("NW.d1") > nwell_left + 1e-9:
+        raise ValueError("half-latch nmos too close to the VDDH NWell")
+    canvas.rect("GatPoly", kn_gate.x1 - 0.01, gate_nb.y0, gate_nb.x0 + 0.01, gate_nb.y1)
+    canvas.rect("Metal1", kn_vss.x0, kn_vss.y0, kn_vss.x1, HEIGHT)
 
-    # NA pad left of the keeper
+    # VDDH track over the keeper
+    track = snap((math.floor(keeper.activ.cx / SITE_WIDTH) + 0.5) * SITE_WIDTH)
+    track_landing = rule("V1.a") / 2 + rule("V1.c")
+    if not k_vddh.x0 - track_landing < track < k_vddh.x1 + track_landing:
+        raise ValueError(f"VDDH track at x = {track:.3f} misses the keeper's source")
+
+    # NA pad on the keeper's lower gate, clear of the track
     na_x = snap(min(left - gate_clear - half_cut,
-                    left + rule("Cnt.c") - rule("M1.c1") - m1_space - rule("M1.a") / 2))
-    _, na_metal = poly_contact(canvas, na_x, gate_na.cy)
-    canvas.rect("GatPoly", na_x - pad_half, gate_na.y0, gate_na.x0 + 0.01, gate_na.y1)
+                    k_vddh.x0 - m1_space - strip,
+                    track - track_landing - m1_space - strip,
+                    track - rule("M2.a") / 2 - rule("M2.b") - rule("V1.a") / 2 - rule("M2.c")))
+    na_pad, na_metal = poly_contact(canvas, na_x, gate_na.cy)
+    canvas.rect("GatPoly", na_pad.x0, gate_na.y0, gate_na.x0 + 0.01, gate_na.y1)
 
-    # VDDH track over the NB strip
-    track = snap((math.floor(((keeper.activ.x1 + series.activ.x0) / 2) / SITE_WIDTH) + 0.5) * SITE_WIDTH)
-    if track + rule("V1.a") / 2 + rule("V1.c1") + m1_space > s_mid.x0 + 1e-9:
-        raise ValueError(f"VDDH track at x = {track:.3f} does not fit between the keeper and the series stack")
-
-    # VDDH: ntap, MP6 and the series stack on Metal1, the keeper through the track
-    tap_landing, _ = landing(canvas, track, tap_y, vertical=False)
-    canvas.rect("Metal1", tap_metal.x0, p6_vddh.y0, p6_vddh.x1, tap_landing.y1)
-    canvas.rect("Metal1", p6_vddh.x0, p6_vddh.y0, p6_vddh.x0 + rule("M1.a"), s_vddh.y1)
-    canvas.rect("Metal1", p6_vddh.x0, s_vddh.y0, s_vddh.x1, s_vddh.y1)
-    keeper_landing, _ = landing(canvas, track, k_vddh.cy, vertical=False)
-    canvas.rect("Metal1", k_vddh.x0, k_vddh.y0, keeper_landing.x1, k_vddh.y1)
-
-    # EN_N from MP6 to the corridor, M1.e off the rail
-    canvas.rect("Metal1", p6_en_n.x0, en_n_high_metal.y0, en_n_high_metal.x1, en_n_high_metal.y1)
-
-    # NA: keeper bottom drain, strip up to the pad, Via1
+    # NA: drains down to the pad, Via1 above it
     canvas.rect("Metal1", na_x - strip, k_na.y0, k_na.x1, k_na.y1)
-    canvas.rect("Metal1", na_x - strip, k_na.y0, na_x + strip, na_metal.y1)
-    na_via_y = snap(k_na.y1 + rule("V1.a") / 2 + rule("V1.c1") - 0.02)
+    canvas.rect("Metal1", na_x - strip, na_metal.y0, na_x + strip, k_na.y1)
+    canvas.rect("Metal1", kn_na.x0, kn_na.y0, na_x, kn_na.y1)
+    na_via_y = snap_up(na_metal.y1 + rule("V1.a") / 2)
     _, na_stub_top = landing(canvas, na_x, na_via_y)
 
-    # NB: keeper top drain, bar over the stacks
-    canvas.rect("Metal1", k_nb.x0, k_nb.y0, k_nb.x1, nb_high_metal.y1)
-    nb_bar = canvas.rect("Metal1", k_nb.x0, nb_high_metal.y0, nb_high_metal.x1, nb_high_metal.y1)
+    # NB: keeper bottom drain to a bar left of the NA pad
+    nb_bar_x = snap(na_pad.x0 - poly_space - pad_half)
+    _, nb_metal = poly_contact(canvas, nb_bar_x, k_nb.cy, vertical=False)
+    canvas.rect("Metal1", nb_metal.x0, k_nb.y0, k_nb.x1, k_nb.y1)
 
-    # X: series top drain to the output nmos
-    x_strip = snap(s_x.x1 + m1_space + strip)
-    x_pin = Box(x_strip - strip, n_x.cy - pin_half, n_x.x1, n_x.cy + pin_half)
+    # VDDH: keeper, ntap, MP6 and series source
+    # the keeper's source metal reaches into the gap, because with the landing alone it is short of M1.d
+    canvas.rect("Metal1", k_vddh.x0, k_vddh.y0, snap(s_mid.x0 - m1_space), k_vddh.y1)
+    landing(canvas, track, k_vddh.cy)
+    low_landing, _ = landing(canvas, track, low_line_y, vertical=False)
+    canvas.rect("Metal1", min(low_landing.x0, ntap.cx - half_cut - rule("M1.c1")), low_line_y - half_cut, p6_vddh.x1, low_line_y + half_cut)
+    p6_source_x = snap((p6_vddh.x0 + p6_vddh.x1) / 2)
+    canvas.rect("Metal1", p6_source_x - strip, p6_vddh.y0, p6_source_x + strip, s_vddh.y1)
+    canvas.rect("Metal1", min(p6_source_x - strip, s_vddh.x0), s_vddh.y0, max(p6_source_x + strip, s_vddh.x1), s_vddh.y1)
+
+    # X: series drain to the output drain
+    x_strip = snap(max(s_mid.x1, s_vddh.x1) + m1_space + strip)
     canvas.rect("Metal1", s_x.x0, s_x.y0, x_strip + strip, s_x.y1)
-    canvas.rect("Metal1", x_strip - strip, x_pin.y0, x_strip + strip, s_x.y1)
+    canvas.rect("Metal1", x_strip - strip, n_x.y0, x_strip + strip, s_x.y1)
+    x_pin = Box(x_strip - strip, n_x.cy - pin_half, n_x.x1, n_x.cy + pin_half)
     canvas.pin("Metal1", "X", x_pin)
+
+    # EN_N: gate line down to MP6's level
+    en_n_x = snap(series.activ.x1 + gate_clear + half_cut)
+    _, en_n_metal = poly_contact(canvas, en_n_x, s_gate_en.cy)
+    canvas.rect("Metal1", en_n_x - strip, low_line_y - half_cut, en_n_x + strip, en_n_metal.y1)
 
     # output nmos sources
     canvas.rect("Metal1", n_vss_high.x0 + 0.05, n_vss_high.y0, n_vss_high.x1 - 0.05, HEIGHT)
@@ -147,100 +174,67 @@ def draw(sizes=None, name="zs_lsupen_1"):
     canvas.rect("Metal1", n_vss_low.x0, n_vss_low.y0, vss_strip + strip, n_vss_low.y1)
     canvas.rect("Metal1", vss_strip - strip, n_vss_low.y0, vss_strip + strip, HEIGHT)
 
-    # half-latch nmos, its gate pad also taking the keeper's NB gate
-    kn_na, kn_vss, kn_gate = long_gate_nmos(canvas, (snap_up(BAND_OVERHANG + rule("NW.d1")), stack_bottom),
-                                            sizes.keeper_n, sizes.keeper_n_length)
-    if kn_gate.x1 + rule("NW.d1") > nwell_left + 1e-9:
-        raise ValueError("half-latch nmos too close to the VDDH NWell")
-    canvas.rect("Metal1", kn_na.x0, kn_na.y0, k_na.x0, kn_na.y1)
-    kn_pad_x = snap(kn_gate.x1 + gate_clear + half_cut)
-    _, kn_metal = poly_contact(canvas, kn_pad_x, kn_gate.cy)
-    canvas.rect("GatPoly", kn_gate.x1 - 0.01, kn_metal.y0 - 0.02, kn_pad_x + pad_half, kn_metal.y1 + 0.02)
-    canvas.rect("GatPoly", kn_gate.x1 - 0.01, gate_nb.y0, gate_nb.x0 + 0.01, gate_nb.y1)
-    canvas.rect("Metal1", kn_pad_x - strip, kn_metal.y0, kn_pad_x + strip, nb_bar.y1)
-    canvas.rect("Metal1", kn_pad_x - strip, nb_bar.y0, k_nb.x1, nb_bar.y1)
-    canvas.rect("Metal1", kn_vss.x0, kn_vss.y0, kn_vss.x1, HEIGHT)
+    # pull-downs, NB pad right of the A_N poly
+    # the chain does not move with the NB pad, so a dry run on a scratch canvas gives its A_N gates
+    probe = pull_downs(Canvas("probe"), sizes, lv, na_x, na_x, na_stub_top, low_well.y0)
+    an_right = probe.x0 + end + 2 * gate_length("hv_nmos") + shared_region()
+    nb_x = snap(an_right + poly_space + pad_half)
+    chain = pull_downs(canvas, sizes, lv, nb_x, na_x, na_stub_top, low_well.y0)
 
-    # lower row: MN2, the A pad, MN6 under MP6, the EN_N pad, then MN1
-    # the A bar keeps M1.e from the VSS rail and M1.b from the drain straps above it
-    a_bar_bottom = snap_up(RAIL_HALF + rule("M1.e"))
-    lower_bottom = snap_up(max(hv_activ_bottom(), a_bar_bottom + rule("M1.a") + m1_space - rule("Cnt.c") + rule("M1.c1")))
-    mn2 = Stack("hv_nmos", (snap_up(BAND_OVERHANG + rule("NW.d1")), lower_bottom), sizes.pulldown_na_finger, ["VDD", "VDD"]).place(canvas)
-    a_left, na_mid, a_right = mn2.regions
+    # NB: bar under the VDD rail to the pad, between the A_N poly and the ntap
+    lower_pad_y = snap(ROW_HEIGHT - RAIL_HALF - m1_space - half_cut)
+    an_pad_y = snap(ROW_HEIGHT - RAIL_HALF - rule("M1.e") - half_cut)
+    jog_bottom = snap(an_pad_y + pad_half + poly_space)
+    jog_top = snap(jog_bottom + 2 * pad_half)
+    if jog_top + poly_clear > ntap.y0 + 1e-9:
+        raise ValueError("NB bar under the VDD rail too close to the ntap")
+    if nb_x + pad_half + poly_space > p6_gate.x0 + 1e-9:
+        raise ValueError("NB bar under the VDD rail too close to the EN line")
+    canvas.rect("GatPoly", nb_bar_x - pad_half, jog_bottom, nb_bar_x + pad_half, gate_nb.y0 + 0.01)
+    canvas.rect("GatPoly", nb_bar_x - pad_half, jog_bottom, nb_x + pad_half, jog_top)
+    canvas.rect("GatPoly", nb_x - pad_half, lower_pad_y, nb_x + pad_half, jog_top)
 
-    # MN6 under the EN pin, which sits under the NB line
-    nb_low_y = snap(ROW_HEIGHT - RAIL_HALF - rule("M1.e") - half_cut)
-    en_y = snap(nb_low_y - half_cut - m1_space - pin_half)
-    enable_n_top = snap(en_y - half_cut - gate_clear)
-    n6_vss, n6_gate, n6_en_n = single_gate(canvas, snap(p6_gate.x0 - end), enable_n_top - sizes.enable_n,
-                                           sizes.enable_n, rule("Gat.a3"))
-    en_n_pad_x = snap(n6_gate.x1 + end + poly_clear + pad_half)
-    mn1 = Stack("hv_nmos", (snap(en_n_pad_x + pad_half + poly_clear), lower_bottom), sizes.pulldown_a_finger, ["A", "A"]).place(canvas)
-    if max(mn1.activ.y1, mn2.activ.y1, enable_n_top) + rule("NW.d1") > nwell_bottom + 1e-9:
-        raise ValueError("lower row too close to the VDDH NWell")
-    vss_left, nb_mid, vss_right = mn1.regions
-    a_gate_left, a_gate_right = mn1.gate_boxes
-
-    # MN2 gates to the VDD rail
-    for gate in mn2.gate_boxes:
-        canvas.rect("GatPoly", gate.x0, gate.y1 - 0.01, gate.x1, ROW_HEIGHT + pad_half)
-        contact(canvas, gate.cx, ROW_HEIGHT)
-
-    # NB: strip to a pad under the rail, line to MN1's middle drain
-    nb_low_x = snap(sum(nb_strip) / 2)
-    _, nb_low_metal = poly_contact(canvas, nb_low_x, nb_low_y, vertical=False)
-    canvas.rect("GatPoly", nb_strip[0], nb_low_y, nb_strip[1], gate_nb.y1)
-    canvas.rect("Metal1", nb_low_metal.x0, nb_low_metal.y0, nb_mid.x1, nb_low_metal.y1)
-    canvas.rect("Metal1", nb_mid.x0, nb_mid.y0, nb_mid.x1, nb_low_metal.y1)
-
-    # EN: one gate line across the rail, pin on a pad
-    canvas.rect("GatPoly", n6_gate.x0, n6_gate.y1 - 0.01, n6_gate.x1, p6_gate.y0 + 0.01)
-    en_x = snap(n6_gate.cx)
-    poly_contact(canvas, en_x, en_y, vertical=False)
-    canvas.pin("Metal1", "EN", Box(n6_gate.x0, en_y - pin_half, n6_gate.x1, en_y + pin_half))
-
-    # EN_N: MN6 drain to a pad, poly under the rail to the corridor
-    _, en_n_low_metal = poly_contact(canvas, en_n_pad_x, n6_en_n.cy)
-    canvas.rect("Metal1", n6_en_n.x0, n6_en_n.y0, en_n_low_metal.x1, n6_en_n.y1)
-    canvas.rect("GatPoly", en_n_pad_x - pad_half, n6_en_n.cy - pad_half, en_n_pad_x + pad_half, ROW_HEIGHT + pad_half)
-    canvas.rect("GatPoly", en_n_pad_x - pad_half, jog_bottom, corridor_x + pad_half, ROW_HEIGHT + pad_half)
-
-    # NA: MN2's middle drain, Metal2 hop over the rail
-    na_lower, na_stub_bottom = landing(canvas, na_x, snap(ROW_HEIGHT - RAIL_HALF - m1_space - rule("M1.c1") - half_cut), vertical=False)
-    canvas.rect("Metal1", na_mid.x0, na_mid.y0, na_mid.x1, na_lower.y1)
-    canvas.rect("Metal1", na_mid.x0, na_lower.y0, na_lower.x1, na_lower.y1)
-    canvas.rect("Metal2", na_stub_bottom.x0, na_stub_bottom.y0, na_stub_bottom.x1, na_stub_top.y1)
-
-    # A: MN1 gates joined under MN6, bar to MN2's outer sources
-    a_pad_x = snap(mn2.activ.x1 + gate_clear + half_cut)
-    a_pad_y = snap(a_bar_bottom + half_cut)
-    a_pad, a_metal = poly_contact(canvas, a_pad_x, a_pad_y, vertical=False)
-    canvas.rect("GatPoly", a_pad.x0, a_pad_y - rule("Gat.a") / 2 - 0.02, a_gate_right.x1, a_pad_y + rule("Gat.a") / 2 + 0.02)
-    for gate in (a_gate_left, a_gate_right):
-        canvas.rect("GatPoly", gate.x0, a_pad_y - rule("Gat.a") / 2 - 0.02, gate.x1, gate.y0 + 0.01)
-    a_bar = canvas.rect("Metal1", a_left.x0, a_metal.y0, a_metal.x1, a_metal.y0 + rule("M1.a"))
-    for region in (a_left, a_right):
-        canvas.rect("Metal1", region.x0, a_bar.y0, region.x1, region.y1)
-    canvas.pin("Metal1", "A", Box(a_left.cx - pin_half, a_bar.y0, a_left.cx + pin_half, a_left.y1))
-
-    # VSS to the bottom rail
-    for region in (vss_left, vss_right):
-        canvas.rect("Metal1", region.x0, 0, region.x1, region.y1)
+    # MN6 right of the pull-downs
+    en_bottom = snap_up(chain.y1 + rule("Gat.c") + poly_space)
+    enable_n_top = snap(min(en_bottom - poly_clear, low_well.y0 - rule("NW.d1")))
+    n6_activ, n6_vss, n6_gate, n6_en_n = single_gate(canvas, snap_up(chain.x1 + rule("Act.b")), enable_n_top - sizes.enable_n,
+                                                     sizes.enable_n, gate_length("hv_nmos"))
+    check_spacing([n6_activ], wells, rule("NW.d1"), "MN6 and VDDH NWell")
     canvas.rect("Metal1", n6_vss.x0 + rule("M1.c1"), 0, n6_vss.x1 - rule("M1.c1"), n6_vss.y1)
+
+    # EN: MP6's gate across the rail to MN6's, pin below MN6
+    en_line = canvas.rect("GatPoly", p6_gate.x0, en_bottom, n6_gate.x1, snap(en_bottom + rule("Gat.a")))
+    canvas.rect("GatPoly", p6_gate.x0, en_line.y0, p6_gate.x1, p6_gate.y0 + 0.01)
+    canvas.rect("GatPoly", n6_gate.x0, n6_gate.y1 - 0.01, n6_gate.x1, en_line.y1)
+    en_y = snap(n6_activ.y0 - gate_clear - half_cut)
+    poly_contact(canvas, n6_gate.cx, en_y, vertical=False)
+    # the pin is taller than a landing to meet M1.d
+    pin_width = rule("V1.a") + 2 * rule("V1.c1")
+    pin_height = snap_up(rule("M1.d") / pin_width)
+    canvas.pin("Metal1", "EN", Box(n6_gate.cx - pin_width / 2, en_y + half_cut - pin_height, n6_gate.cx + pin_width / 2, en_y + half_cut))
+
+    # EN_N: MN6's drain across the rail to MP6's
+    jumper_x = snap(n6_gate.x1 + poly_space + pad_half)
+    _, jumper_low = poly_contact(canvas, jumper_x, lower_pad_y, vertical=False)
+    _, jumper_high = poly_contact(canvas, jumper_x, low_line_y, vertical=False)
+    canvas.rect("GatPoly", jumper_x - pad_half, lower_pad_y, jumper_x + pad_half, low_line_y)
+    canvas.rect("Metal1", jumper_low.x1 - rule("M1.a"), n6_en_n.y0, jumper_low.x1, jumper_low.y1)
+    canvas.rect("Metal1", n6_en_n.x0, n6_en_n.y0, jumper_low.x1, n6_en_n.y1)
+    canvas.rect("Metal1", p6_en_n.x0, low_line_y - half_cut, jumper_high.x1, low_line_y + half_cut)
 
     # implants for the hv pmos
     canvas.rect("pSD", keeper.activ.x0 - rule("pSD.i1"), keeper.activ.y0 - rule("pSD.c"),
-                p_right + rule("pSD.i1"), keeper.activ.y1 + rule("pSD.c"))
-    canvas.rect("pSD", min(enable_left - rule("pSD.c"), p6_gate.x0 - rule("pSD.i1")),
-                enable_bottom - rule("pSD.i1"),
-                max(enable_left + 2 * end + rule("Gat.a4") + rule("pSD.c"), p6_gate.x1 + rule("pSD.i1")),
+                series.activ.x1 + rule("pSD.i1"), keeper.activ.y1 + rule("pSD.c"))
+    canvas.rect("pSD", min(enable_left - rule("pSD.c"), p6_gate.x0 - rule("pSD.i1")), enable_bottom - rule("pSD.i1"),
+                max(p6_activ.x1 + rule("pSD.c"), p6_gate.x1 + rule("pSD.i1")),
                 enable_bottom + sizes.enable_p + rule("pSD.i1"))
 
-    right_edge = max(out_n.activ.x1, mn1.activ.x1)
-    sites = math.ceil(max(nwell_right + rule("NW.b1") + BAND_OVERHANG,
-                          right_edge + BAND_OVERHANG + rule("NW.d1"),
+    right_edge = max(out_n.activ.x1, n6_activ.x1, chain.x1)
+    sites = math.ceil(max(nwell_right + spacing + NEIGHBOUR_OVERHANG,
+                          right_edge + NEIGHBOUR_OVERHANG + rule("NW.d1"),
                           zs_lsup_1.metal_right(canvas) + m1_space / 2) / SITE_WIDTH - 1e-9)
-    frame = Template(sites, None, None, (nwell_left, nwell_right), p_right, (nwell_bottom, nwell_top))
+    frame = Template(sites, None, None, (nwell_left, nwell_right), p_right, (well_bottom, nwell_top),
+                     tgo_notch=lv["notch"])
     frame.draw(canvas)
     frame.vddh(canvas, track)
     return canvas

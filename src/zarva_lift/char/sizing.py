@@ -31,8 +31,8 @@ SETTLE = 1e-3
 
 # total width in um, fingers and optionally length in um
 SIZES = {
-    "pull_down": (4.0, 2),
-    "pull_down_na": (4.0, 2),
+    "pull_down": (3.9, 2),
+    "pull_down_na": (3.9, 2),
     "keeper": (0.3, 1),
     "latch": (0.3, 1, 0.45),
     "output_n": (0.8, 2),
@@ -43,7 +43,7 @@ SIZES = {
     "input_p": (1.0, 1),
     "pull_up": (0.3, 1),
 }
-STAGE = "common_gate"
+STAGE = "inverter"
 KEEPER = "half_latch"
 
 PREVIOUS_SIZES = dict(SIZES, pull_down=(2.4, 1), pull_down_na=(2.4, 1), output_n=(0.8, 1), output_p=(1.2, 1))
@@ -250,6 +250,28 @@ def integral(output, name):
     return value
 
 
+# kit cells that drive A, inverting, with their spare inputs tied high
+DRIVERS = {
+    "ideal": None,
+    "sg13g2_inv_1": "Xdrive A AIN VDD VSS sg13g2_inv_1",
+    "sg13g2_nand4_1": "Xdrive A AIN VDD VDD VDD VDD VSS sg13g2_nand4_1",
+}
+DRIVER_CORNERS = ("ss", "skew", "skew_sf")
+
+
+def driven(subckt, driver, corner):
+    """A to X through one of DRIVERS; an inverting driver gets the inverted stimulus."""
+    line = DRIVERS[driver]
+    stimulus = STIMULUS
+    if line:
+        stimulus = stimulus.replace("VA A 0 PWL(0 0 1n 0 {1n + tramp} {vdd} 11n {vdd} {11n + tramp} 0)",
+                                    "VA AIN 0 PWL(0 {vdd} 1n {vdd} {1n + tramp} 0 11n 0 {11n + tramp} {vdd})")
+        stimulus = f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n{line}\n" + stimulus
+    deck = (f"* zs_lsup_1 driven by {driver} at {corner}\n" + header(corner) + ".param tramp={100e-12 / 0.6}\n"
+            + subckt + INSTANCES["zs_lsup_1"] + "\n" + stimulus + MEASURES + ".end\n")
+    return levels(figures(ngspice(deck)), corner)
+
+
 def cycle(subckt, corner):
     output = transient(subckt, "zs_lsup_1", corner)
     result = levels(figures(output), corner)
@@ -371,10 +393,10 @@ STUDY = {
 
 KEEPER_STUDY = {
     "previous": maker(PREVIOUS_SIZES, "inverter", "pmos"),
-    "pmos": maker(SIZES, "common_gate", "pmos"),
-    "asymmetric": maker(SIZES, "common_gate", "asymmetric"),
-    "x_pull_up": maker(SIZES, "common_gate", "x_pull_up"),
-    "half_latch": maker(SIZES, "common_gate", "half_latch"),
+    "pmos": maker(SIZES, STAGE, "pmos"),
+    "asymmetric": maker(SIZES, STAGE, "asymmetric"),
+    "x_pull_up": maker(SIZES, STAGE, "x_pull_up"),
+    "half_latch": maker(SIZES, STAGE, "half_latch"),
 }
 
 
@@ -406,6 +428,16 @@ def study_input():
               + "  ".join(settled(up) for up in row))
 
 
+def study_drivers():
+    designs = {"inverter": maker(SIZES, "inverter", "half_latch"), "common_gate": maker(SIZES, "common_gate", "half_latch")}
+    runs = [(design, driver, corner) for design in designs for driver in DRIVERS for corner in DRIVER_CORNERS]
+    with ThreadPoolExecutor(JOBS) as pool:
+        results = list(pool.map(lambda run: driven(designs[run[0]](), run[1], run[2]), runs))
+    print("stage        driver          corner  rise_ps fall_ps writes")
+    for (design, driver, corner), result in zip(runs, results):
+        print(f"{design:12} {driver:15} {corner:7} {number(result['rise_ps']):>7} {number(result['fall_ps']):>7} {result['writes']}")
+
+
 def study_power():
     runs = [(design, corner, ramp) for design in KEEPER_STUDY for corner in POWER_CORNERS for ramp in RAMPS]
     with ThreadPoolExecutor(JOBS) as pool:
@@ -434,7 +466,7 @@ def bench(path, corner, make):
 def main():
     parser = argparse.ArgumentParser(prog="python -m zarva_lift.char.sizing")
     parser.add_argument("--sweep", choices=["core", "output", "input", "latch", "na"])
-    parser.add_argument("--study", choices=["input", "power"])
+    parser.add_argument("--study", choices=["input", "power", "drivers"])
     parser.add_argument("--bench", help="run a signoff bench deck on the schematic cell")
     parser.add_argument("--corner", default="ss", choices=sorted(CORNERS))
     parser.add_argument("--stage", choices=sorted(STAGES))
@@ -450,14 +482,16 @@ def main():
         study_input()
     elif args.study == "power":
         study_power()
+    elif args.study == "drivers":
+        study_drivers()
     elif args.sweep == "core":
         sweep(SIZES, {
-            "pull_down": [(2.4, 1), (2.4, 2), (3.0, 2), (3.6, 2), (4.0, 1), (4.0, 2), (4.8, 2)],
+            "pull_down": [(2.4, 1), (2.4, 2), (3.0, 2), (3.6, 2), (3.9, 1), (3.9, 2), (4.8, 2)],
             "keeper": [(0.3, 1), (0.35, 1), (0.4, 1)],
         }, stage, args.keeper)
     elif args.sweep == "na":
         sweep(SIZES, {
-            "pull_down_na": [(3.0, 2), (3.6, 2), (4.0, 2), (4.2, 2)],
+            "pull_down_na": [(3.0, 2), (3.6, 2), (3.9, 2), (4.2, 2)],
         }, stage, args.keeper)
     elif args.sweep == "output":
         sweep(SIZES, {
