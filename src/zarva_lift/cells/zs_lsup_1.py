@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from ..devices import Stack, contact_row, via1
+from ..devices import Stack, contact_row
 from ..geometry import Box, Canvas, snap, snap_up
 from ..rules import rule
 from ..template import BAND, BAND_OVERHANG, HEIGHT, NEIGHBOUR_OVERHANG, PSD_BANDS, PSD_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TAP_HALF, Template, hv_activ_bottom
@@ -49,6 +49,24 @@ def box_distance(first, second):
     dx = max(0.0, second.x0 - first.x1, first.x0 - second.x1)
     dy = max(0.0, second.y0 - first.y1, first.y0 - second.y1)
     return math.hypot(dx, dy)
+
+
+def clear_of_band(lv, bottom):
+    """Leftmost x of a VDDH NWell whose lowest edge is at bottom: NW.b1 from both boxes of the
+    lv band, diagonally where the NWell starts above a box, and from the neighbour's band."""
+    spacing = rule("NW.b1")
+    left = NEIGHBOUR_OVERHANG + spacing
+    for band in lv["band"]:
+        rise = max(0.0, bottom - band.y1)
+        left = max(left, band.x1 + math.sqrt(max(0.0, spacing ** 2 - rise ** 2)))
+    return snap_up(left)
+
+
+def chain_left(lv, na_x):
+    """Left edge of the pull-down Activ: NW.d1 from the lv band and TGO.a inside the oxide, moved
+    right where the NA hop allows, so that NA's drain lies under it."""
+    to_na = rule("Cnt.f") + rule("Cnt.a") + rule("Cnt.c") + rule("Gat.a3") + rule("Cnt.f") + rule("Cnt.a") / 2
+    return snap_up(max(lv["band"][0].x1 + rule("NW.d1"), lv["notch"][0] + rule("TGO.a"), na_x - to_na))
 
 
 def input_column(canvas, sizes):
@@ -104,7 +122,7 @@ def core(canvas, sizes, output=True):
     spacing = rule("NW.b1")
 
     lv = input_column(canvas, sizes)
-    band_low, band_strip = lv["band"]
+    band_strip = lv["band"][1]
 
     # upper row heights
     upper_floor = snap_up(ROW_HEIGHT + RAIL_HALF + m1_space + rule("M1.c1") - rule("Cnt.c"))
@@ -113,9 +131,7 @@ def core(canvas, sizes, output=True):
     well_bottom = snap(stack_bottom - rule("NW.c1"))
 
     # VDDH NWell as far left as NW.b1 from the lv band and the neighbour's band allows
-    rise = well_bottom - band_low.y1
-    reach = math.sqrt(max(0.0, spacing ** 2 - rise ** 2))
-    nwell_left = snap_up(max(NEIGHBOUR_OVERHANG + spacing, band_strip.x1 + spacing, band_low.x1 + reach))
+    nwell_left = clear_of_band(lv, well_bottom)
     left = snap_up(nwell_left + rule("NW.c1"))
 
     # keeper, NA | NB | VDDH | NA | NB from the bottom, gates NB then NA
@@ -136,9 +152,7 @@ def core(canvas, sizes, output=True):
         raise ValueError("keeper does not fit under the top of the VDDH NWell")
 
     # ntap under the stacks, its part of the NWell kept NW.b1 from the lv band
-    rise = tap_y[0] - rule("NW.e1") - band_low.y1
-    reach = math.sqrt(max(0.0, spacing ** 2 - rise ** 2))
-    tap_left = snap_up(max(left, band_low.x1 + reach + rule("NW.e1"), band_strip.x1 + spacing + rule("NW.e1")))
+    tap_left = snap_up(max(left, clear_of_band(lv, tap_y[0] - rule("NW.e1")) + rule("NW.e1")))
     ntap = canvas.rect("Activ", tap_left, tap_y[0], p_right, tap_y[1])
     tap_cuts = contact_row(canvas, ntap.cy, ntap.x0, ntap.x1, True)
     tap_metal = canvas.rect("Metal1", ntap.x0, tap_cuts[0].y0, ntap.x1, tap_cuts[0].y1)
@@ -246,15 +260,11 @@ def pull_downs(canvas, sizes, lv, nb_x, na_x, na_stub_top, well_bottom):
     Returns the Activ."""
     m1_space = rule("M1.b")
     pad_half = rule("Cnt.a") / 2 + rule("Cnt.d")
-    band_low = lv["band"][0]
     lower_pad_y = snap(ROW_HEIGHT - RAIL_HALF - m1_space - rule("Cnt.a") / 2)
     low_via_y = snap(ROW_HEIGHT - RAIL_HALF - m1_space - rule("V1.a") / 2 - rule("V1.c"))
 
     chain_bottom = snap_up(max(hv_activ_bottom(), lv["a_bar"][1] + rule("Gat.b") + rule("Gat.c")))
-    # NA's drain sits under the NA hop where the lv band leaves room
-    to_na = rule("Cnt.f") + rule("Cnt.a") + rule("Cnt.c") + rule("Gat.a3") + rule("Cnt.f") + rule("Cnt.a") / 2
-    chain_left = snap_up(max(band_low.x1 + rule("NW.d1"), lv["notch"][0] + rule("TGO.a"), na_x - to_na))
-    chain = Stack("hv_nmos", (chain_left, chain_bottom), sizes.pulldown_finger, ["A_N", "A_N", "A", "A"]).place(canvas)
+    chain = Stack("hv_nmos", (chain_left(lv, na_x), chain_bottom), sizes.pulldown_finger, ["A_N", "A_N", "A", "A"]).place(canvas)
     if chain.activ.y1 + rule("NW.d1") > well_bottom + 1e-9:
         raise ValueError("pull-downs too close to the VDDH NWell")
     vss_left, na_mid, vss_middle, nb_mid, vss_right = chain.regions

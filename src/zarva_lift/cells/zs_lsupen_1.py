@@ -6,7 +6,7 @@ from ..geometry import Box, Canvas, snap, snap_up
 from ..rules import rule
 from ..template import HEIGHT, NEIGHBOUR_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TAP_HALF, Template
 from . import zs_lsup_1
-from .zs_lsup_1 import box_distance, contact, input_column, landing, long_gate_nmos, poly_contact, pull_downs
+from .zs_lsup_1 import box_distance, chain_left, clear_of_band, contact, input_column, landing, long_gate_nmos, poly_contact, pull_downs
 
 
 @dataclass
@@ -52,7 +52,7 @@ def draw(sizes=None, name="zs_lsupen_1"):
     end = end_region()
 
     lv = input_column(canvas, sizes)
-    band_low, band_strip = lv["band"]
+    band_strip = lv["band"][1]
 
     # MP6 and the ntap as low as the VDD rail allows, the stacks above them
     # the VDDH and EN_N lines at MP6's level keep M1.e from the rail, because they run beside it for more than 1 um
@@ -64,9 +64,7 @@ def draw(sizes=None, name="zs_lsupen_1"):
     nwell_top = round(HEIGHT - snap_up(TAP_HALF + rule("NW.f")), 3)
 
     # VDDH NWell as far left as NW.b1 from the lv band and the neighbour's band allows
-    rise = well_bottom - band_low.y1
-    reach = math.sqrt(max(0.0, spacing ** 2 - rise ** 2))
-    nwell_left = snap_up(max(NEIGHBOUR_OVERHANG + spacing, band_strip.x1 + spacing, band_low.x1 + reach))
+    nwell_left = clear_of_band(lv, well_bottom)
     left = snap_up(nwell_left + rule("NW.c1"))
 
     # keeper NB | NA | VDDH | NB | NA from the bottom, so NB is the upper gate line
@@ -88,9 +86,7 @@ def draw(sizes=None, name="zs_lsupen_1"):
     tap_top = snap(stack_bottom - max(rule("Act.b"), rule("pSD.d1") + rule("pSD.c")))
     tap_length = snap_up(2 * rule("Cnt.c") + rule("Cnt.a"))
     tap_bottom = snap(tap_top - snap_up(rule("Act.d") / tap_length))
-    rise = tap_bottom - rule("NW.e1") - band_low.y1
-    reach = math.sqrt(max(0.0, spacing ** 2 - rise ** 2))
-    tap_left = snap_up(max(band_low.x1 + reach, band_strip.x1 + spacing) + rule("NW.e1"))
+    tap_left = snap_up(clear_of_band(lv, tap_bottom - rule("NW.e1")) + rule("NW.e1"))
     ntap = canvas.rect("Activ", tap_left, tap_bottom, tap_left + tap_length, tap_top)
     contact(canvas, ntap.cx, low_line_y)
     enable_left = snap_up(ntap.x1 + max(rule("Act.b"), rule("pSD.d1") + rule("pSD.c")))
@@ -175,9 +171,7 @@ def draw(sizes=None, name="zs_lsupen_1"):
     canvas.rect("Metal1", vss_strip - strip, n_vss_low.y0, vss_strip + strip, HEIGHT)
 
     # pull-downs, NB pad right of the A_N poly
-    # the chain does not move with the NB pad, so a dry run on a scratch canvas gives its A_N gates
-    probe = pull_downs(Canvas("probe"), sizes, lv, na_x, na_x, na_stub_top, low_well.y0)
-    an_right = probe.x0 + end + 2 * gate_length("hv_nmos") + shared_region()
+    an_right = chain_left(lv, na_x) + end + 2 * gate_length("hv_nmos") + shared_region()
     nb_x = snap(an_right + poly_space + pad_half)
     chain = pull_downs(canvas, sizes, lv, nb_x, na_x, na_stub_top, low_well.y0)
 
