@@ -72,7 +72,7 @@ zs_lsupen_1
      - 2.92
      - 1.86
 
-The area is 65.32 um2 (18 sites). The delays come from ``signoff sim signoff/zarva.toml lsupen_delay --corner ss`` and ``--corner tt`` (benches/lsupen_delay.sp), and the clamp figures from ``signoff sim signoff/zarva.toml clamp`` at the same corners (benches/clamp.sp, rows lsupen_clamp_vdd_off and lsupen_clamp_vdd_on). The kit has no level shifter with an enable. Its nearest pair, an sg13g2_LevelUp and an sg13g2_and2_1 on VDDH, is not a row arrangement and was not measured.
+The area is 65.32 um2 (18 sites). The delays come from ``signoff sim signoff/zarva.toml lsupen_delay --corner ss`` and ``--corner tt`` (benches/lsupen_delay.sp), and appear at ss in the stretch rows lsupen_rise and lsupen_fall, and the clamp figures from ``signoff sim signoff/zarva.toml clamp`` at the same corners (benches/clamp.sp, rows lsupen_clamp_vdd_off and lsupen_clamp_vdd_on). The kit has no level shifter with an enable. Its nearest pair, an sg13g2_LevelUp and an sg13g2_and2_1 on VDDH, is not a row arrangement and was not measured.
 
 Power modes
 -----------
