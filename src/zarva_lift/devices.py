@@ -111,19 +111,53 @@ class Stack:
         return Box(a0, c0, a1, c1)
 
 
-def poly_contact(canvas, x, y):
-    """A contact on a GatPoly pad and its Metal1, centred at (x, y)."""
-    size = rule("Cnt.a")
-    contact = canvas.rect("Cont", Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
-    pad = canvas.rect("GatPoly", contact.grow(rule("Cnt.d")))
-    metal = canvas.rect("Metal1", contact.grow(rule("M1.c1")))
+def contact(canvas, x, y):
+    half = rule("Cnt.a") / 2
+    return canvas.rect("Cont", x - half, y - half, x + half, y + half)
+
+
+def poly_contact(canvas, x, y, vertical=True):
+    """Contact on a GatPoly pad, its Metal1 with endcaps across y (or x)."""
+    cut = contact(canvas, x, y)
+    pad = canvas.rect("GatPoly", cut.grow(rule("Cnt.d")))
+    cap = rule("M1.c1")
+    metal = canvas.rect("Metal1", cut.grow(0, cap) if vertical else cut.grow(cap, 0))
     return pad, metal
 
 
-def via1(canvas, x, y):
-    """A Via1 with Metal1 and Metal2 landings, centred at (x, y)."""
+def landing(canvas, x, y, vertical=True):
+    """Via1 with a whole Metal1 landing, 0.29 along one axis and 0.21 across it.
+
+    The Metal2 always runs along y, so a via on the VDDH track stays inside its width."""
     size = rule("V1.a")
-    via = canvas.rect("Via1", Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
-    lower = canvas.rect("Metal1", via.grow(rule("V1.c1")))
-    upper = canvas.rect("Metal2", via.grow(rule("M2.c1")))
+    cut = canvas.rect("Via1", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    along, across = rule("V1.c1"), rule("V1.c")
+    lower = canvas.rect("Metal1", cut.grow(across, along) if vertical else cut.grow(along, across))
+    upper = canvas.rect("Metal2", cut.grow(rule("M2.c"), rule("M2.c1")))
     return lower, upper
+
+
+def long_gate_nmos(canvas, origin, width, length):
+    """Single hv nmos with a horizontal gate of its own length: drain below, source above."""
+    x, y = origin
+    end = end_region()
+    activ = canvas.rect("Activ", x, y, x + width, y + 2 * end + length)
+    gate = canvas.rect("GatPoly", x - rule("Gat.c"), y + end, x + width + rule("Gat.c"), y + end + length)
+    regions = []
+    for centre in (y + rule("Cnt.c") + rule("Cnt.a") / 2, activ.y1 - rule("Cnt.c") - rule("Cnt.a") / 2):
+        cuts = contact_row(canvas, centre, x, x + width, True)
+        regions.append(canvas.rect("Metal1", cuts[0].x0 - rule("M1.c1"), cuts[0].y0, cuts[-1].x1 + rule("M1.c1"), cuts[0].y1))
+    return regions[0], regions[1], gate
+
+
+def single_gate(canvas, x, y, width, length):
+    """One device with a vertical gate, its contacts' Metal1 capped along x only."""
+    end = end_region()
+    cap = rule("M1.c1")
+    activ = canvas.rect("Activ", x, y, x + 2 * end + length, y + width)
+    gate = canvas.rect("GatPoly", x + end, y - rule("Gat.c"), x + end + length, y + width + rule("Gat.c"))
+    metals = []
+    for centre in (x + rule("Cnt.c") + rule("Cnt.a") / 2, activ.x1 - rule("Cnt.c") - rule("Cnt.a") / 2):
+        cuts = contact_row(canvas, centre, y, y + width, False)
+        metals.append(canvas.rect("Metal1", cuts[0].x0 - cap, cuts[0].y0, cuts[0].x1 + cap, cuts[-1].y1))
+    return activ, metals[0], gate, metals[1]

@@ -1,3 +1,5 @@
+import math
+
 import gdstk
 
 GRID = 0.005
@@ -56,6 +58,19 @@ class Box:
 
     def __repr__(self):
         return f"Box({self.x0}, {self.y0}, {self.x1}, {self.y1})"
+
+
+def box_distance(first, second):
+    dx = max(0.0, second.x0 - first.x1, first.x0 - second.x1)
+    dy = max(0.0, second.y0 - first.y1, first.y0 - second.y1)
+    return math.hypot(dx, dy)
+
+
+def check_spacing(shapes, others, space, what):
+    for shape in shapes:
+        for other in others:
+            if box_distance(shape, other) < space - 1e-9:
+                raise ValueError(f"{what}: {shape} and {other} closer than {space}")
 
 
 class Canvas:

@@ -1,8 +1,8 @@
 import math
 from dataclasses import dataclass
 
-from ..devices import Stack, contact_row
-from ..geometry import Box, Canvas, snap, snap_up
+from ..devices import Stack, contact, contact_row, landing, long_gate_nmos, poly_contact
+from ..geometry import Box, Canvas, check_spacing, snap, snap_up
 from ..rules import rule
 from ..template import BAND, BAND_OVERHANG, HEIGHT, NEIGHBOUR_OVERHANG, PSD_BANDS, PSD_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TAP_HALF, Template, hv_activ_bottom
 
@@ -19,36 +19,12 @@ class Sizes:
     out_p_finger: float = 0.56
 
 
-def contact(canvas, x, y):
-    half = rule("Cnt.a") / 2
-    return canvas.rect("Cont", x - half, y - half, x + half, y + half)
 
 
-def poly_contact(canvas, x, y, vertical=True):
-    """Contact on a GatPoly pad, its Metal1 with endcaps across y (or x)."""
-    cut = contact(canvas, x, y)
-    pad = canvas.rect("GatPoly", cut.grow(rule("Cnt.d")))
-    cap = rule("M1.c1")
-    metal = canvas.rect("Metal1", cut.grow(0, cap) if vertical else cut.grow(cap, 0))
-    return pad, metal
 
 
-def landing(canvas, x, y, vertical=True):
-    """Via1 with a whole Metal1 landing, 0.29 along one axis and 0.21 across it.
-
-    The Metal2 always runs along y, so a via on the VDDH track stays inside its width."""
-    size = rule("V1.a")
-    cut = canvas.rect("Via1", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    along, across = rule("V1.c1"), rule("V1.c")
-    lower = canvas.rect("Metal1", cut.grow(across, along) if vertical else cut.grow(along, across))
-    upper = canvas.rect("Metal2", cut.grow(rule("M2.c"), rule("M2.c1")))
-    return lower, upper
 
 
-def box_distance(first, second):
-    dx = max(0.0, second.x0 - first.x1, first.x0 - second.x1)
-    dy = max(0.0, second.y0 - first.y1, first.y0 - second.y1)
-    return math.hypot(dx, dy)
 
 
 def clear_of_band(lv, bottom):
@@ -158,10 +134,7 @@ def core(canvas, sizes, output=True):
     tap_metal = canvas.rect("Metal1", ntap.x0, tap_cuts[0].y0, ntap.x1, tap_cuts[0].y1)
     tap_well = canvas.rect("NWell", ntap.x0 - rule("NW.e1"), ntap.y0 - rule("NW.e1"), nwell_right, well_bottom + 0.01)
     wells = [Box(nwell_left, well_bottom, nwell_right, nwell_top), tap_well]
-    for well in wells:
-        for band in lv["band"]:
-            if box_distance(well, band) < spacing - 1e-9:
-                raise ValueError(f"VDDH NWell {well} closer than NW.b1 to the lv band {band}")
+    check_spacing(wells, lv["band"], spacing, "VDDH NWell and lv band")
 
     # NB bar right of the output pmos: joins its gates, reaches the pad above the
     # stacks and runs down under the VDD rail into the lower row
@@ -319,17 +292,6 @@ def metal_right(canvas):
     return max(box.x1 for box in canvas.shapes["Metal1"] if box.y0 > RAIL_HALF and box.y1 < HEIGHT - RAIL_HALF)
 
 
-def long_gate_nmos(canvas, origin, width, length):
-    """Single hv nmos with a horizontal gate of its own length: drain below, source above."""
-    x, y = origin
-    end = rule("Cnt.f") + rule("Cnt.a") + rule("Cnt.c")
-    activ = canvas.rect("Activ", x, y, x + width, y + 2 * end + length)
-    gate = canvas.rect("GatPoly", x - rule("Gat.c"), y + end, x + width + rule("Gat.c"), y + end + length)
-    regions = []
-    for centre in (y + rule("Cnt.c") + rule("Cnt.a") / 2, activ.y1 - rule("Cnt.c") - rule("Cnt.a") / 2):
-        cuts = contact_row(canvas, centre, x, x + width, True)
-        regions.append(canvas.rect("Metal1", cuts[0].x0 - rule("M1.c1"), cuts[0].y0, cuts[-1].x1 + rule("M1.c1"), cuts[0].y1))
-    return regions[0], regions[1], gate
 
 
 def draw(sizes=None, name="zs_lsup_1"):

@@ -1,12 +1,12 @@
 import math
 from dataclasses import dataclass
 
-from ..devices import Stack, contact_row, end_region, gate_length, shared_region
-from ..geometry import Box, Canvas, snap, snap_up
+from ..devices import Stack, contact, end_region, gate_length, landing, long_gate_nmos, poly_contact, shared_region, single_gate
+from ..geometry import Box, Canvas, check_spacing, snap, snap_up
 from ..rules import rule
 from ..template import HEIGHT, NEIGHBOUR_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TAP_HALF, Template
 from . import zs_lsup_1
-from .zs_lsup_1 import box_distance, chain_left, clear_of_band, contact, input_column, landing, long_gate_nmos, poly_contact, pull_downs
+from .zs_lsup_1 import chain_left, clear_of_band, input_column, pull_downs
 
 
 @dataclass
@@ -17,24 +17,8 @@ class Sizes(zs_lsup_1.Sizes):
     enable_n: float = 0.30
 
 
-def single_gate(canvas, x, y, width, length):
-    """One device with a vertical gate, its contacts' Metal1 capped along x only."""
-    end = end_region()
-    cap = rule("M1.c1")
-    activ = canvas.rect("Activ", x, y, x + 2 * end + length, y + width)
-    gate = canvas.rect("GatPoly", x + end, y - rule("Gat.c"), x + end + length, y + width + rule("Gat.c"))
-    metals = []
-    for centre in (x + rule("Cnt.c") + rule("Cnt.a") / 2, activ.x1 - rule("Cnt.c") - rule("Cnt.a") / 2):
-        cuts = contact_row(canvas, centre, y, y + width, False)
-        metals.append(canvas.rect("Metal1", cuts[0].x0 - cap, cuts[0].y0, cuts[0].x1 + cap, cuts[-1].y1))
-    return activ, metals[0], gate, metals[1]
 
 
-def check_spacing(shapes, others, space, what):
-    for shape in shapes:
-        for other in others:
-            if box_distance(shape, other) < space - 1e-9:
-                raise ValueError(f"{what}: {shape} and {other} closer than {space}")
 
 
 def draw(sizes=None, name="zs_lsupen_1"):
