@@ -1,4 +1,4 @@
-zs_lsupen_1 output clamp with VDD off and 1 uA forced into X, then with VDD and A high
+zs_lsupen_1 and zs_isolo_1 output clamps with VDD off and 1 uA forced into X, then with VDD and A high
 
 * VDD and A come up at 21 us, after the reading with VDD off
 VDD VDD 0 PWL(0 0 21u 0 21.1u {vdd})
@@ -6,10 +6,14 @@ VDDH VDDH 0 {vddh}
 VSS VSS 0 0
 VA A 0 PWL(0 0 21u 0 21.1u {vdd})
 VEN EN 0 0
+VISO ISO_N 0 0
 
 Xlsupen A EN X_LSUPEN VDD VDDH VSS zs_lsupen_1
 * 1 uA into X from 1 us
 I_LSUPEN 0 X_LSUPEN PWL(0 0 1u 0 1.01u 1u)
+
+Xisolo A ISO_N X_ISOLO VDD VDDH VSS zs_isolo_1
+I_ISOLO 0 X_ISOLO PWL(0 0 1u 0 1.01u 1u)
 
 .control
 set num_threads=1
@@ -22,6 +26,14 @@ echo lsupen_x_mv = $&lsupen_x_mv
 meas tran lsupen_on find v(x_lsupen) at=40u
 let lsupen_on_mv = lsupen_on * 1e3
 echo lsupen_x_vdd_on_mv = $&lsupen_on_mv
+
+meas tran isolo_x find v(x_isolo) at=20u
+let isolo_x_mv = isolo_x * 1e3
+echo isolo_x_mv = $&isolo_x_mv
+
+meas tran isolo_on find v(x_isolo) at=40u
+let isolo_on_mv = isolo_on * 1e3
+echo isolo_x_vdd_on_mv = $&isolo_on_mv
 .endc
 
 .end

@@ -194,24 +194,34 @@ def test_powerup_bench_prints_nothing_for_a_ramp_it_cannot_finish(tmp_path):
 
 # clamp
 
+ISOLO_PORTS = "A ISO_N X VDD VDDH VSS"
+
+
 # a resistor to VSS, offset by any voltage on the inputs or VDD
-def resistor_cell(resistance, extra=""):
-    return (f"\n.subckt zs_lsupen_1 {LSUPEN_PORTS}\nRCLAMP X offset {resistance}\n"
-            f"BOFFSET offset VSS V = v(A) + v(EN) + v(VDD)\n{extra}\n.ends\n")
+def resistor_cell(name, ports, enable, resistance, extra=""):
+    return (f"\n.subckt {name} {ports}\nRCLAMP X offset {resistance}\n"
+            f"BOFFSET offset VSS V = v(A) + v({enable}) + v(VDD)\n{extra}\n.ends\n")
 
 
-@pytest.mark.parametrize("resistance", [12e3, 41e3])
-def test_clamp_bench_forces_one_microampere(resistance, tmp_path):
-    figures = run_bench("clamp.sp", resistor_cell(resistance), tmp_path)
-    assert figures["lsupen_x_mv"] == pytest.approx([resistance * 1e-6 * 1e3], abs=0.01)
-    # then VDD and A at 1.08 V, which the stand-in adds to X
-    assert figures["lsupen_x_vdd_on_mv"] == pytest.approx([(resistance * 1e-6 + 2 * 1.08) * 1e3], abs=0.01)
+def clamp_cells(lsupen, isolo, extra=""):
+    return (resistor_cell("zs_lsupen_1", LSUPEN_PORTS, "EN", lsupen, extra)
+            + resistor_cell("zs_isolo_1", ISOLO_PORTS, "ISO_N", isolo))
+
+
+@pytest.mark.parametrize("lsupen,isolo", [(12e3, 41e3), (41e3, 12e3)])
+def test_clamp_bench_forces_one_microampere(lsupen, isolo, tmp_path):
+    figures = run_bench("clamp.sp", clamp_cells(lsupen, isolo), tmp_path)
+    assert figures["lsupen_x_mv"] == pytest.approx([lsupen * 1e-6 * 1e3], abs=0.01)
+    assert figures["isolo_x_mv"] == pytest.approx([isolo * 1e-6 * 1e3], abs=0.01)
+    # then VDD and A at 1.08 V, which the stand-ins add to X
+    assert figures["lsupen_x_vdd_on_mv"] == pytest.approx([(lsupen * 1e-6 + 2 * 1.08) * 1e3], abs=0.01)
+    assert figures["isolo_x_vdd_on_mv"] == pytest.approx([(isolo * 1e-6 + 2 * 1.08) * 1e3], abs=0.01)
 
 
 def test_clamp_bench_prints_nothing_past_an_abort(tmp_path):
-    figures = run_bench("clamp.sp", resistor_cell(12e3, abort_at("5u")), tmp_path)
-    assert "lsupen_x_mv" not in figures
-    assert "lsupen_x_vdd_on_mv" not in figures
+    figures = run_bench("clamp.sp", clamp_cells(12e3, 12e3, abort_at("5u")), tmp_path)
+    for name in ("lsupen_x_mv", "lsupen_x_vdd_on_mv", "isolo_x_mv", "isolo_x_vdd_on_mv"):
+        assert name not in figures
 
 
 # VDDH unpowered

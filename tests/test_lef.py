@@ -263,7 +263,7 @@ def test_landing_limits():
     assert not takes_landing((0, 0, 1.5, 0.16))
 
 
-@pytest.mark.parametrize("name", ["zs_lsup_1", "zs_lsupen_1"])
+@pytest.mark.parametrize("name", ["zs_lsup_1", "zs_lsupen_1", "zs_isolo_1"])
 def test_signal_pins_take_a_landing(tmp_path, name):
     from zarva_lift.cells import PINS, generator
 
@@ -296,3 +296,25 @@ def test_lsupen_antenna(tmp_path):
     assert antenna(text, "EN", "ANTENNAGATEAREA") == pytest.approx(LSUPEN_EN_GATE, abs=1e-3)
     assert antenna(text, "EN", "ANTENNADIFFAREA") is None
     assert antenna(text, "X", "ANTENNADIFFAREA") == pytest.approx(LSUPEN_X_DIFF, abs=1e-3)
+
+
+# zs_isolo_1 as drawn, in um2
+# A gates: MP1 1.0 x 0.13 and MN1 0.5 x 0.13
+ISOLO_A_GATE = 0.13 + 0.065
+# ISO_N gates: MP0 and MP4, 0.3 x 0.4 each, MN0 and MN4, 0.3 x 0.45 each
+ISOLO_ISO_N_GATE = 2 * 0.12 + 2 * 0.135
+# X: MP3's end drain 1.0 x 0.34, the drain that MN2 and MN3 share 0.5 x 0.38, and MN5's end drain 0.3 x 0.34
+ISOLO_X_DIFF = 0.34 + 0.19 + 0.102
+
+
+def test_isolo_antenna(tmp_path):
+    from zarva_lift.cells import generator
+
+    path = tmp_path / "zs_isolo_1.gds"
+    generator("zs_isolo_1")().write_gds(str(path))
+    text = cell_lef(path, "zs_isolo_1")
+    assert antenna(text, "A", "ANTENNAGATEAREA") == pytest.approx(ISOLO_A_GATE, abs=1e-3)
+    assert antenna(text, "A", "ANTENNADIFFAREA") is None
+    assert antenna(text, "ISO_N", "ANTENNAGATEAREA") == pytest.approx(ISOLO_ISO_N_GATE, abs=1e-3)
+    assert antenna(text, "ISO_N", "ANTENNADIFFAREA") is None
+    assert antenna(text, "X", "ANTENNADIFFAREA") == pytest.approx(ISOLO_X_DIFF, abs=1e-3)
