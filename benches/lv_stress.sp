@@ -1,0 +1,35 @@
+Every cell through the four power modes, for the voltage across its lv devices
+
+* VDDH comes up first and VDD after it, VDD drops for 1 ms and returns, then VDDH drops and returns twice
+VDD VDD 0 PWL(0 0 1.01m 0 1.011m {vdd} 1.12m {vdd} 1.121m 0 2.12m 0 2.121m {vdd})
+VDDH VDDH 0 PWL(0 0 10u 0 20u {vddh} 2.21m {vddh} 2.22m 0 2.3m 0 2.31m {vddh}
++ 2.42m {vddh} 2.43m 0 2.5m 0 2.51m {vddh})
+VSS VSS 0 0
+
+* logic states with 100 ps edges, scaled below by the supply of each input's level
+* A is low through the first VDDH drop and high through the second
+VA_STATE a_state 0 PWL(0 0 1.03m 0 1.0300001m 1 1.05m 1 1.0500001m 0 1.06m 0 1.0600001m 1
++ 1.08m 1 1.0800001m 0 1.11m 0 1.1100001m 1 2.15m 1 2.1500001m 0 2.41m 0 2.4100001m 1)
+VEN_STATE en_state 0 PWL(0 0 1.04m 0 1.0400001m 1 1.07m 1 1.0700001m 0)
+BA A 0 V = v(VDD) * v(a_state)
+BEN EN 0 V = v(VDDH) * v(en_state)
+
+* windows of the modes, read by the post script
+.param mode_vddh_first_from=0 mode_vddh_first_to=1m
+.param mode_normal_from=1m mode_normal_to=1.1m
+.param mode_core_off_from=1.1m mode_core_off_to=2.2m
+.param mode_vddh_ramp_from=2.2m mode_vddh_ramp_to=2.6m
+
+Xlsup A X_LSUP VDD VDDH VSS zs_lsup_1
+Xlsupen A EN X_LSUPEN VDD VDDH VSS zs_lsupen_1
+
+CL_LSUP X_LSUP 0 10f
+CL_LSUPEN X_LSUPEN 0 10f
+
+.control
+set num_threads=1
+tran 100p 2.6m 0 1u
+write lv_stress.raw
+.endc
+
+.end
