@@ -22,9 +22,12 @@ BEN EN 0 V = v(VDDH) * v(en_state)
 
 Xlsup A X_LSUP VDD VDDH VSS zs_lsup_1
 Xlsupen A EN X_LSUPEN VDD VDDH VSS zs_lsupen_1
+* EN stands for ISO_N
+Xisolo A EN X_ISOLO VDD VDDH VSS zs_isolo_1
 
 CL_LSUP X_LSUP 0 10f
 CL_LSUPEN X_LSUPEN 0 10f
+CL_ISOLO X_ISOLO 0 10f
 
 .control
 set num_threads=1
