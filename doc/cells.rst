@@ -638,3 +638,121 @@ Layout
 ~~~~~~
 
 The lower row is that of zs_lsup_1, the input inverter at the left edge and the pull-downs in one Activ, with MN6 placed right of them and the EN pin on a pad below MN6. In the upper row MN4 sits at the left as in zs_lsup_1, and the VDDH NWell holds the keeper, the series pair as one stack (VDDH, EN_N, XP, NB, X from the bottom) and, under them, the ntap1 and MP6. MN5 and MN3 share one stack right of the NWell with X in the middle (VSS, EN_N, X, NB, VSS), and the X pin is on its drain strip. NB runs as one GatPoly line from MN4 through MP1 to MP3 and MN3, and crosses the VDD rail in a GatPoly bar to a contact beside the A_N line, from which Metal1 runs to MN1's drain. EN reaches MP6 on MP6's own gate line, EN_N crosses back to the output stack in a GatPoly jumper, and NA crosses on the same Metal2 hop as in zs_lsup_1. The VDDH track is at x = 3.60 um (k = 7), over the keeper. The cell is two sites wider than zs_lsup_1 because the VDDH NWell holds MP6 and the 1.2 um series stack, and the output nmos right of it then needs NW.d1 plus 0.30 um to the right edge, 8.525 um in all.
+
+zs_hvisolo_1
+------------
+
+zs_hvisolo_1 gates a signal that is already at VDDH with an enable at VDDH, X = A & EN. It is the 3.3 V clamp behind a register whose output is at VDDH, and in cfgreg it gates each BIAS output with BIAS_EN and STATUS with ISO_N. EN low holds X at VSS whatever A is, also while VDD is at 0 V. It is 13 sites wide (6.24 by 7.56 um, 47.17 um2).
+
+The circuit is an hv NAND of A and EN on VDDH, MN1 and MN2 in series and MP1 and MP2 in parallel, followed by an hv inverter (MN3, MP3) that drives X. With EN low, MP2 holds X_N at VDDH and MN3 holds X at VSS. The cell has no lv device, and VDD reaches no device at all. It carries the VDD rail of the template only so that it abuts the kit's cells, so the clamp does not depend on VDD.
+
+A and EN must be driven from VDDH-level signals. A VDD-level high on either input would leave its hv pmos partly on against the series nmos, so that X_N would sit between the rails and a static current would flow from VDDH.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - level
+     - layer
+     - description
+   * - A
+     - input
+     - VDDH
+     - Metal1
+     - data input
+   * - EN
+     - input
+     - VDDH
+     - Metal1
+     - enable, X at VSS while low
+   * - X
+     - output
+     - VDDH
+     - Metal1
+     - data output, X = A & EN
+   * - VDD
+     - inout
+     - 1.2 V
+     - Metal1
+     - core supply, middle rail, not connected to any device
+   * - VDDH
+     - inout
+     - 3.3 V
+     - Metal2
+     - high supply, on the template's VDDH track
+   * - VSS
+     - inout
+     - 0 V
+     - Metal1
+     - bottom and top rails
+
+Devices
+~~~~~~~
+
+Every device has m=1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - model
+     - drain, gate, source
+     - W (um)
+     - L (um)
+     - fingers
+     - function
+   * - MN1
+     - sg13_hv_nmos
+     - X_N, A, N1
+     - 0.6
+     - 0.45
+     - 1
+     - NAND, series nmos next to X_N
+   * - MN2
+     - sg13_hv_nmos
+     - N1, EN, VSS
+     - 0.6
+     - 0.45
+     - 1
+     - NAND, series nmos next to VSS
+   * - MP1
+     - sg13_hv_pmos
+     - X_N, A, VDDH
+     - 0.3
+     - 0.4
+     - 1
+     - NAND pull-up
+   * - MP2
+     - sg13_hv_pmos
+     - X_N, EN, VDDH
+     - 0.3
+     - 0.4
+     - 1
+     - NAND pull-up, holds X_N high while EN is low
+   * - MN3
+     - sg13_hv_nmos
+     - X, X_N, VSS
+     - 0.4
+     - 0.45
+     - 1
+     - output inverter, clamps X
+   * - MP3
+     - sg13_hv_pmos
+     - X, X_N, VDDH
+     - 0.56
+     - 0.4
+     - 1
+     - output inverter
+
+These are the starting sizes, which stand until the sizing study at ss. With them MN3 holds X at 5.7 mV with 1 uA forced into it at ss (Results).
+
+Layout
+~~~~~~
+
+The VDDH NWell runs the full height of the cell from x = 2.14 to 3.94 um, between the two gaps. The NAND sits in the upper row with horizontal gates. The series nmos (X_N, A, N1, EN, VSS from the bottom) lie in the left gap and the parallel pmos (X_N, A, VDDH, EN, X_N) in the NWell beside them. Each gate line of the nmos runs on across the gap to the pmos gate of the same input, and the A and EN pins are pads on the left ends of these lines. N1 has no contact. The inverter sits in the lower row, with MP3 in the NWell above the hv ntap1 and MN3 in the right gap, both on one gate line. X_N runs in one Metal1 line from the nmos drain to the lower pmos drain and up a strip to the upper one, and crosses the VDD rail on a GatPoly column right of the pmos, which ends on the inverter's gate line. The X pin is the Metal1 bar over the drains of MP3 and MN3. The VDDH track is at x = 3.12 um (k = 6), with one Via1 on the joined source of MP1 and MP2 and one on the ntap1, which is joined in Metal1 to the source of MP3. No Metal2 is used besides the track and its vias.
+
+The cell is 13 sites, the narrowest in which these sizes fit without an lv column. The left gap holds the 0.6 um nmos at NW.d1 from the left neighbour's band and from the NWell, which puts the NWell's left edge at 0.30 + 0.62 + 0.60 + 0.62 = 2.14 um. The NWell encloses the 0.56 um MP3 by NW.c1 (0.62 um) on both sides, and the right gap must be at least NW.b1 plus 0.30 um (2.10 um) wide, 6.04 um in all, which rounds up to 13 sites (6.24 um). MN3 leaves 0.36 um of the right gap unused. A 12-site cell (5.76 um) would leave room, beside the neighbours' bands, for P+ Activ only 0.32 um wide in the NWell and for gap nmos only 0.58 um wide, which the starting sizes exceed.

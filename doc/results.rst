@@ -74,6 +74,21 @@ zs_lsupen_1
 
 The area is 65.32 um2 (18 sites). The delays come from ``signoff sim signoff/zarva.toml lsupen_delay --corner ss`` and ``--corner tt`` (benches/lsupen_delay.sp), and appear at ss in the stretch rows lsupen_rise and lsupen_fall, and the clamp figures from ``signoff sim signoff/zarva.toml clamp`` at the same corners (benches/clamp.sp, rows lsupen_clamp_vdd_off and lsupen_clamp_vdd_on). The kit has no level shifter with an enable. Its nearest pair, an sg13g2_LevelUp and an sg13g2_and2_1 on VDDH, is not a row arrangement and was not measured.
 
+zs_hvisolo_1
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss
+     - tt
+   * - X with VDD at 0 V, A at VDDH, EN low, 1 uA into X (mV)
+     - 5.71
+     - 3.68
+
+The area is 47.17 um2 (13 sites), signoff's figure zs_hvisolo_1.area_um2. The clamp figures come from ``signoff sim signoff/zarva.toml clamp --corner ss`` and ``--corner tt`` (benches/clamp.sp, row hvisolo_clamp_vdd_off). MN3 is half as wide as the clamp MN5 of zs_lsupen_1 and holds X at about twice its voltage. Delays are not measured yet.
+
 Power modes
 -----------
 
@@ -140,7 +155,7 @@ The first zs_lsup_1, with its pmos-only keeper, settled with X near 1.1 V and dr
 Sign-off state
 --------------
 
-``signoff run signoff/zarva.toml`` ends in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for zs_lsup_1 and zs_lsupen_1. The abutment check places both cells beside sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_fill_1, sg13g2_slgcp_1 and sg13g2_dlhq_1. routed, liberty, arcs and the spec rows of cells that are not drawn yet stay open on the pending list. The faults check plants four faults: hv_pulldown_contact (the contacts of the source shared by MN2 and MN1 removed) and lsupen_pins_swapped (the A and EN pin labels swapped) are caught by lvs, rule_nudged_table by ``zarva-lift rules check``, and rule_nudged_layout (Gat.a3 set to 0.445 um) by drc.
+``signoff run signoff/zarva.toml`` ends in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for zs_lsup_1, zs_lsupen_1 and zs_hvisolo_1. The abutment check places the three cells beside sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_fill_1, sg13g2_slgcp_1 and sg13g2_dlhq_1. routed, liberty, arcs and the spec rows of cells that are not drawn yet stay open on the pending list. The faults check plants four faults: hv_pulldown_contact (the contacts of the source shared by MN2 and MN1 removed) and lsupen_pins_swapped (the A and EN pin labels swapped) are caught by lvs, rule_nudged_table by ``zarva-lift rules check``, and rule_nudged_layout (Gat.a3 set to 0.445 um) by drc.
 
 CI time
 -------

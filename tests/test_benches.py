@@ -200,17 +200,28 @@ def resistor_cell(resistance, extra=""):
             f"BOFFSET offset VSS V = v(A) + v(EN) + v(VDD)\n{extra}\n.ends\n")
 
 
-@pytest.mark.parametrize("resistance", [12e3, 41e3])
-def test_clamp_bench_forces_one_microampere(resistance, tmp_path):
-    figures = run_bench("clamp.sp", resistor_cell(resistance), tmp_path)
-    assert figures["lsupen_x_mv"] == pytest.approx([resistance * 1e-6 * 1e3], abs=0.01)
+# A of zs_hvisolo_1 is held at VDDH, so its stand-in is offset by VDDH less A, as well as by EN and VDD
+def hvisolo_cell(resistance, extra=""):
+    return (f"\n.subckt zs_hvisolo_1 {LSUPEN_PORTS}\nRCLAMP X offset {resistance}\n"
+            f"BOFFSET offset VSS V = v(VDDH) - v(A) + v(EN) + v(VDD)\n{extra}\n.ends\n")
+
+
+@pytest.mark.parametrize("lsupen,hvisolo", [(12e3, 41e3), (41e3, 12e3)])
+def test_clamp_bench_forces_one_microampere(lsupen, hvisolo, tmp_path):
+    figures = run_bench("clamp.sp", resistor_cell(lsupen) + hvisolo_cell(hvisolo), tmp_path)
+    assert figures["lsupen_x_mv"] == pytest.approx([lsupen * 1e-6 * 1e3], abs=0.01)
+    assert figures["hvisolo_x_mv"] == pytest.approx([hvisolo * 1e-6 * 1e3], abs=0.01)
     # then VDD and A at 1.08 V, which the stand-in adds to X
-    assert figures["lsupen_x_vdd_on_mv"] == pytest.approx([(resistance * 1e-6 + 2 * 1.08) * 1e3], abs=0.01)
+    assert figures["lsupen_x_vdd_on_mv"] == pytest.approx([(lsupen * 1e-6 + 2 * 1.08) * 1e3], abs=0.01)
 
 
-def test_clamp_bench_prints_nothing_past_an_abort(tmp_path):
-    figures = run_bench("clamp.sp", resistor_cell(12e3, abort_at("5u")), tmp_path)
+@pytest.mark.parametrize("aborted", ["zs_lsupen_1", "zs_hvisolo_1"])
+def test_clamp_bench_prints_nothing_past_an_abort(aborted, tmp_path):
+    extra = {name: abort_at("5u") if name == aborted else "" for name in ("zs_lsupen_1", "zs_hvisolo_1")}
+    cells = resistor_cell(12e3, extra["zs_lsupen_1"]) + hvisolo_cell(41e3, extra["zs_hvisolo_1"])
+    figures = run_bench("clamp.sp", cells, tmp_path)
     assert "lsupen_x_mv" not in figures
+    assert "hvisolo_x_mv" not in figures
     assert "lsupen_x_vdd_on_mv" not in figures
 
 

@@ -263,7 +263,7 @@ def test_landing_limits():
     assert not takes_landing((0, 0, 1.5, 0.16))
 
 
-@pytest.mark.parametrize("name", ["zs_lsup_1", "zs_lsupen_1"])
+@pytest.mark.parametrize("name", ["zs_lsup_1", "zs_lsupen_1", "zs_hvisolo_1"])
 def test_signal_pins_take_a_landing(tmp_path, name):
     from zarva_lift.cells import PINS, generator
 
@@ -296,3 +296,23 @@ def test_lsupen_antenna(tmp_path):
     assert antenna(text, "EN", "ANTENNAGATEAREA") == pytest.approx(LSUPEN_EN_GATE, abs=1e-3)
     assert antenna(text, "EN", "ANTENNADIFFAREA") is None
     assert antenna(text, "X", "ANTENNADIFFAREA") == pytest.approx(LSUPEN_X_DIFF, abs=1e-3)
+
+
+# zs_hvisolo_1 as drawn, in um2
+# A and EN gates alike: one nmos of the series pair, 0.6 x 0.45, and one pmos, 0.3 x 0.4
+HVISOLO_INPUT_GATE = 0.27 + 0.12
+# X: MP3's drain end, 0.56 x (Cnt.f + Cnt.a + Cnt.c), and MN3's, 0.4 x 0.34
+HVISOLO_X_DIFF = 0.56 * 0.34 + 0.4 * 0.34
+
+
+def test_hvisolo_antenna(tmp_path):
+    from zarva_lift.cells import generator
+
+    path = tmp_path / "zs_hvisolo_1.gds"
+    generator("zs_hvisolo_1")().write_gds(str(path))
+    text = cell_lef(path, "zs_hvisolo_1")
+    for pin in ("A", "EN"):
+        assert antenna(text, pin, "ANTENNAGATEAREA") == pytest.approx(HVISOLO_INPUT_GATE, abs=1e-3)
+        assert antenna(text, pin, "ANTENNADIFFAREA") is None
+    assert antenna(text, "X", "ANTENNADIFFAREA") == pytest.approx(HVISOLO_X_DIFF, abs=1e-3)
+    assert antenna(text, "X", "ANTENNAGATEAREA") is None

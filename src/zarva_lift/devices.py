@@ -49,13 +49,16 @@ def contact_row(canvas, centre, start, end, horizontal):
 
 @dataclass
 class Stack:
-    """Diffusion regions and gates in a row; `horizontal` gates run along x."""
+    """Diffusion regions and gates in a row; `horizontal` gates run along x.
+
+    Regions listed in `bare` get no contact, and None in `regions`."""
 
     kind: str
     origin: tuple
     width: float
     gates: list
     horizontal: bool = False
+    bare: tuple = ()
     activ: Box = None
     regions: list = field(default_factory=list)
     gate_boxes: list = field(default_factory=list)
@@ -89,6 +92,9 @@ class Stack:
         self.gate_boxes = boxes
 
         for index, (low, high) in enumerate(spans):
+            if index in self.bare:
+                self.regions.append(None)
+                continue
             if index == 0:
                 centre = low + rule("Cnt.c") + rule("Cnt.a") / 2
             elif index == len(spans) - 1:

@@ -1,11 +1,12 @@
 import importlib
 
-NAMES = ["zs_lsup_1", "zs_lsupen_1"]
+NAMES = ["zs_lsup_1", "zs_lsupen_1", "zs_hvisolo_1"]
 
 # pin order and direction of each cell, as in its CDL .subckt line
 PINS = {
     "zs_lsup_1": [("A", "INPUT"), ("X", "OUTPUT"), ("VDD", "INOUT"), ("VDDH", "INOUT"), ("VSS", "INOUT")],
     "zs_lsupen_1": [("A", "INPUT"), ("EN", "INPUT"), ("X", "OUTPUT"), ("VDD", "INOUT"), ("VDDH", "INOUT"), ("VSS", "INOUT")],
+    "zs_hvisolo_1": [("A", "INPUT"), ("EN", "INPUT"), ("X", "OUTPUT"), ("VDD", "INOUT"), ("VDDH", "INOUT"), ("VSS", "INOUT")],
 }
 
 
