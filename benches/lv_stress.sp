@@ -13,6 +13,7 @@ VA_STATE a_state 0 PWL(0 0 1.03m 0 1.0300001m 1 1.05m 1 1.0500001m 0 1.06m 0 1.0
 VEN_STATE en_state 0 PWL(0 0 1.04m 0 1.0400001m 1 1.07m 1 1.0700001m 0)
 BA A 0 V = v(VDD) * v(a_state)
 BEN EN 0 V = v(VDDH) * v(en_state)
+BA_H A_H 0 V = v(VDDH) * v(a_state)
 
 * windows of the modes, read by the post script
 .param mode_vddh_first_from=0 mode_vddh_first_to=1m
@@ -24,10 +25,13 @@ Xlsup A X_LSUP VDD VDDH VSS zs_lsup_1
 Xlsupen A EN X_LSUPEN VDD VDDH VSS zs_lsupen_1
 * EN stands for ISO_N
 Xisolo A EN X_ISOLO VDD VDDH VSS zs_isolo_1
+* A_H is A at VDDH level
+Xhvisolo A_H EN X_HVISOLO VDD VDDH VSS zs_hvisolo_1
 
 CL_LSUP X_LSUP 0 10f
 CL_LSUPEN X_LSUPEN 0 10f
 CL_ISOLO X_ISOLO 0 10f
+CL_HVISOLO X_HVISOLO 0 10f
 
 .control
 set num_threads=1

@@ -203,24 +203,37 @@ def resistor_cell(name, ports, enable, resistance, extra=""):
             f"BOFFSET offset VSS V = v(A) + v({enable}) + v(VDD)\n{extra}\n.ends\n")
 
 
-def clamp_cells(lsupen, isolo, extra=""):
-    return (resistor_cell("zs_lsupen_1", LSUPEN_PORTS, "EN", lsupen, extra)
-            + resistor_cell("zs_isolo_1", ISOLO_PORTS, "ISO_N", isolo))
+# A of zs_hvisolo_1 is held at VDDH, so its stand-in is offset by VDDH less A, as well as by EN and VDD
+def hvisolo_cell(resistance, extra=""):
+    return (f"\n.subckt zs_hvisolo_1 {LSUPEN_PORTS}\nRCLAMP X offset {resistance}\n"
+            f"BOFFSET offset VSS V = v(VDDH) - v(A) + v(EN) + v(VDD)\n{extra}\n.ends\n")
 
 
-@pytest.mark.parametrize("lsupen,isolo", [(12e3, 41e3), (41e3, 12e3)])
-def test_clamp_bench_forces_one_microampere(lsupen, isolo, tmp_path):
-    figures = run_bench("clamp.sp", clamp_cells(lsupen, isolo), tmp_path)
+CLAMP_CELLS = ("zs_lsupen_1", "zs_isolo_1", "zs_hvisolo_1")
+
+
+def clamp_cells(lsupen, isolo, hvisolo, aborted=None):
+    extra = {name: abort_at("5u") if name == aborted else "" for name in CLAMP_CELLS}
+    return (resistor_cell("zs_lsupen_1", LSUPEN_PORTS, "EN", lsupen, extra["zs_lsupen_1"])
+            + resistor_cell("zs_isolo_1", ISOLO_PORTS, "ISO_N", isolo, extra["zs_isolo_1"])
+            + hvisolo_cell(hvisolo, extra["zs_hvisolo_1"]))
+
+
+@pytest.mark.parametrize("lsupen,isolo,hvisolo", [(12e3, 41e3, 27e3), (41e3, 27e3, 12e3)])
+def test_clamp_bench_forces_one_microampere(lsupen, isolo, hvisolo, tmp_path):
+    figures = run_bench("clamp.sp", clamp_cells(lsupen, isolo, hvisolo), tmp_path)
     assert figures["lsupen_x_mv"] == pytest.approx([lsupen * 1e-6 * 1e3], abs=0.01)
     assert figures["isolo_x_mv"] == pytest.approx([isolo * 1e-6 * 1e3], abs=0.01)
+    assert figures["hvisolo_x_mv"] == pytest.approx([hvisolo * 1e-6 * 1e3], abs=0.01)
     # then VDD and A at 1.08 V, which the stand-ins add to X
     assert figures["lsupen_x_vdd_on_mv"] == pytest.approx([(lsupen * 1e-6 + 2 * 1.08) * 1e3], abs=0.01)
     assert figures["isolo_x_vdd_on_mv"] == pytest.approx([(isolo * 1e-6 + 2 * 1.08) * 1e3], abs=0.01)
 
 
-def test_clamp_bench_prints_nothing_past_an_abort(tmp_path):
-    figures = run_bench("clamp.sp", clamp_cells(12e3, 12e3, abort_at("5u")), tmp_path)
-    for name in ("lsupen_x_mv", "lsupen_x_vdd_on_mv", "isolo_x_mv", "isolo_x_vdd_on_mv"):
+@pytest.mark.parametrize("aborted", CLAMP_CELLS)
+def test_clamp_bench_prints_nothing_past_an_abort(aborted, tmp_path):
+    figures = run_bench("clamp.sp", clamp_cells(12e3, 27e3, 41e3, aborted), tmp_path)
+    for name in ("lsupen_x_mv", "lsupen_x_vdd_on_mv", "isolo_x_mv", "isolo_x_vdd_on_mv", "hvisolo_x_mv"):
         assert name not in figures
 
 

@@ -140,11 +140,11 @@ def test_ratio_just_either_side_of_the_bound(share, above, tmp_path, capsys):
 
 # the bench itself, with stand-in cells
 
-def stand_in_cells(isolo=None):
+def stand_in_cells(isolo="XPROBE A VSS VSS VSS sg13_lv_nmos"):
     cells = cell("zs_lsup_1", LSUP_PORTS, "XPROBE A VSS VSS VSS sg13_lv_nmos")
     cells += cell("zs_lsupen_1", LSUPEN_PORTS, "XPROBE EN VSS VSS VSS sg13_lv_nmos")
-    if isolo:
-        cells += cell("zs_isolo_1", ISOLO_PORTS, isolo)
+    cells += cell("zs_isolo_1", ISOLO_PORTS, isolo)
+    cells += cell("zs_hvisolo_1", ISOLO_PORTS.replace("ISO_N", "EN"), "RLOAD X VSS 1meg")
     return cells
 
 
@@ -167,8 +167,7 @@ def test_bench_windows_hold_the_modes(tmp_path, capsys):
 def test_bench_sees_a_vddh_level_signal_on_an_lv_gate(tmp_path, capsys):
     # an lv NOR input taken from ISO_N itself rather than from its VDD-level copy
     nor = "XN X ISO_N VSS VSS sg13_lv_nmos\nXP X ISO_N mid VDD sg13_lv_pmos\nRMID mid VDD 1k"
-    body = real_deck_body().replace("\nCL_LSUP ", "\nXisolo A EN X_ISOLO VDD VDDH VSS zs_isolo_1\nCL_LSUP ")
-    compose(tmp_path, stand_in_cells(nor), body, control="")
+    compose(tmp_path, stand_in_cells(nor), real_deck_body(), control="")
     simulate(tmp_path)
     _, _, figures = post(tmp_path, capsys)
 
