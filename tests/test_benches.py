@@ -7,15 +7,19 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ".param vdd=1.08 vddh=3.0\n"
+VDD = 1.08
 VDDH = 3.0
 LSUP_PORTS = "A X VDD VDDH VSS"
 LSUPEN_PORTS = "A EN X VDD VDDH VSS"
+ISOLO_PORTS = "A ISO_N X VDD VDDH VSS"
+HVISOLO_PORTS = "A EN X VDD VDDH VSS"
+AND2_PORTS = "X A B VDD VSS"
 
 # a stand-in cell with known digital delays: the bench must report them by edge
 DELAY_CELL = """
 .subckt {name} {ports}
 aadc [A] [ad] adc1
-.model adc1 adc_bridge(in_low=0.539 in_high=0.541 rise_delay=1e-15 fall_delay=1e-15)
+.model adc1 adc_bridge(in_low={in_low} in_high={in_high} rise_delay=1e-15 fall_delay=1e-15)
 abuf ad dd buf1
 .model buf1 d_buffer(rise_delay={rise} fall_delay={fall})
 adac [dd] [X] dac1
@@ -73,11 +77,16 @@ GSTEP VDDH VSS state 0 {step}
 # ngspice aborts the transient when the square root turns negative, at the given time
 ABORT = "BABORT abort 0 V = sqrt({at} - time)\nRABORT abort 0 1"
 
+# cell, ports, figure prefix, level of A, level of X
 CELLS = {
-    "lsup_delay.sp": ("zs_lsup_1", LSUP_PORTS, "lsup"),
-    "lsupen_delay.sp": ("zs_lsupen_1", LSUPEN_PORTS, "lsupen"),
-    "levelup_delay.sp": ("sg13g2_LevelUp", "A VDDH X VDD VSS", "levelup"),
+    "lsup_delay.sp": ("zs_lsup_1", LSUP_PORTS, "lsup", VDD, VDDH),
+    "lsupen_delay.sp": ("zs_lsupen_1", LSUPEN_PORTS, "lsupen", VDD, VDDH),
+    "levelup_delay.sp": ("sg13g2_LevelUp", "A VDDH X VDD VSS", "levelup", VDD, VDDH),
+    "isolo_delay.sp": ("zs_isolo_1", ISOLO_PORTS, "isolo", VDD, VDD),
+    "hvisolo_delay.sp": ("zs_hvisolo_1", HVISOLO_PORTS, "hvisolo", VDDH, VDDH),
+    "and2_delay.sp": ("sg13g2_and2_1", AND2_PORTS, "and2", VDD, VDD),
 }
+GATES = ["isolo_delay.sp", "hvisolo_delay.sp", "and2_delay.sp"]
 
 
 def run_bench(bench, cells, tmp_path):
@@ -96,8 +105,9 @@ def run_bench(bench, cells, tmp_path):
     return figures
 
 
-def delay_cell(name, ports, rise, fall, low=0.0, high=3.0):
-    return DELAY_CELL.format(name=name, ports=ports, rise=rise, fall=fall, low=low, high=high)
+def delay_cell(name, ports, rise, fall, low=0.0, high=3.0, threshold=VDD / 2):
+    return DELAY_CELL.format(name=name, ports=ports, rise=rise, fall=fall, low=low, high=high,
+                             in_low=threshold - 0.001, in_high=threshold + 0.001)
 
 
 def and_cell(low, high, extra=""):
@@ -117,8 +127,8 @@ def abort_at(time):
 @pytest.mark.parametrize("bench", sorted(CELLS))
 @pytest.mark.parametrize("rise,fall", [(300e-12, 600e-12), (600e-12, 300e-12)])
 def test_delay_bench_reports_each_edge(bench, rise, fall, tmp_path):
-    name, ports, prefix = CELLS[bench]
-    figures = run_bench(bench, delay_cell(name, ports, rise, fall), tmp_path)
+    name, ports, prefix, a, x = CELLS[bench]
+    figures = run_bench(bench, delay_cell(name, ports, rise, fall, high=x, threshold=a / 2), tmp_path)
 
     # the buffer delay, plus half of the 10 ps output edge and about 1 ps of threshold crossing
     assert figures[f"{prefix}_rise_ps"] == pytest.approx([rise * 1e12 + 6], abs=3)
@@ -130,6 +140,106 @@ def test_delay_bench_prints_nothing_for_a_stuck_output(tmp_path):
     figures = run_bench("lsup_delay.sp", stuck, tmp_path)
     assert "lsup_rise_ps" not in figures
     assert "lsup_fall_ps" not in figures
+
+
+@pytest.mark.parametrize("bench", GATES)
+def test_gate_bench_prints_no_delay_for_a_stuck_output(bench, tmp_path):
+    name, ports, prefix, a, x = CELLS[bench]
+    figures = run_bench(bench, delay_cell(name, ports, 300e-12, 300e-12, high=0.0, threshold=a / 2), tmp_path)
+    assert f"{prefix}_rise_ps" not in figures
+    assert f"{prefix}_fall_ps" not in figures
+
+
+# X = A & enable from ideal switches, pulled up from X's own supply, plus any load of the extra lines
+SWITCH_CELL = """
+.subckt {name} {ports}
+S1 {supply} XP A VSS a_on
+S2 XP X {enable} VSS en_on
+S3 X VSS VSS A a_off
+S4 X VSS VSS {enable} en_off
+.model a_on sw vt={a} vh=0 ron=10k roff=1e12
+.model a_off sw vt={minus_a} vh=0 ron=10k roff=1e12
+.model en_on sw vt={half_enable} vh=0 ron=10k roff=1e12
+.model en_off sw vt={minus_enable} vh=0 ron=10k roff=1e12
+{extra}
+.ends
+"""
+
+# the enable pin and its level, and the supply of X
+ENABLES = {"isolo_delay.sp": ("ISO_N", VDDH, "VDD"), "hvisolo_delay.sp": ("EN", VDDH, "VDDH"),
+           "and2_delay.sp": ("B", VDD, "VDD")}
+
+
+def switch_cell(bench, extra=""):
+    name, ports, _, a, _ = CELLS[bench]
+    enable, level, supply = ENABLES[bench]
+    return SWITCH_CELL.format(name=name, ports=ports, supply=supply, enable=enable, a=a / 2, minus_a=-a / 2,
+                              half_enable=level / 2, minus_enable=-level / 2, extra=extra)
+
+
+@pytest.mark.parametrize(
+    "bench,extra,energies",
+    [
+        # the 10 fF load charged once a period from X's own supply, C V^2
+        ("isolo_delay.sp", "", {"vdd": 10e-15 * VDD ** 2, "vddh": 0}),
+        ("hvisolo_delay.sp", "", {"vddh": 10e-15 * VDDH ** 2}),
+        ("and2_delay.sp", "", {"vdd": 10e-15 * VDD ** 2}),
+        # with 1 MOhm on VDDH for the 20 ns period as well
+        ("isolo_delay.sp", "RH VDDH VSS 1meg", {"vdd": 10e-15 * VDD ** 2, "vddh": VDDH ** 2 / 1e6 * 20e-9}),
+    ],
+)
+def test_gate_bench_energy_matches_a_hand_calculation(bench, extra, energies, tmp_path):
+    prefix = CELLS[bench][2]
+    figures = run_bench(bench, switch_cell(bench, extra), tmp_path)
+    for supply, energy in energies.items():
+        assert figures[f"{prefix}_energy_{supply}_fj"] == pytest.approx([energy * 1e15], rel=0.02, abs=0.01)
+    assert {name for name in figures if "energy" in name and name.endswith("_fj")} == \
+        {f"{prefix}_energy_{supply}_fj" for supply in energies}
+
+
+# a current for each supply that tells which inputs are high: 1 nA from VDD with both low, 2 nA more with A high,
+# 4 nA more with the enable high, and ten times that from VDDH
+LEAKY = """
+RX X VSS 1meg
+BVDD VDD VSS I = 1n + 2n * u(v(A) - {a}) + 4n * u(v({enable}) - {half_enable})
+BVDDH VDDH VSS I = 10n + 20n * u(v(A) - {a}) + 40n * u(v({enable}) - {half_enable})
+"""
+
+LEAKAGE = {
+    "isolo_delay.sp": {"vdd": "isolo_leak_vdd_{state}_na", "vddh": "isolo_leak_vddh_{state}_na",
+                       "states": ("a0_ison0", "a0_ison1", "a1_ison0", "a1_ison1")},
+    "hvisolo_delay.sp": {"vddh": "hvisolo_leak_vddh_{state}_na", "states": ("a0_en0", "a0_en1", "a1_en0", "a1_en1")},
+    "and2_delay.sp": {"vdd": "and2_leak_vdd_{state}_na", "states": ("a0_b0", "a0_b1", "a1_b0", "a1_b1")},
+}
+
+
+@pytest.mark.parametrize("bench", GATES)
+def test_gate_bench_reports_leakage_in_each_state(bench, tmp_path):
+    name, ports, _, a, x = CELLS[bench]
+    enable, level, _ = ENABLES[bench]
+    extra = LEAKY.format(a=a / 2, enable=enable, half_enable=level / 2)
+    if "VDDH" not in ports:
+        extra = extra.split("BVDDH")[0]
+    cell = delay_cell(name, ports, 300e-12, 300e-12, high=x, threshold=a / 2).replace(".ends", extra + ".ends")
+    figures = run_bench(bench, cell, tmp_path)
+    names = LEAKAGE[bench]
+    for supply, scale in (("vdd", 1), ("vddh", 10)):
+        if supply not in names:
+            continue
+        for state, current in zip(names["states"], (1, 5, 3, 7)):
+            assert figures[names[supply].format(state=state)] == pytest.approx([current * scale], rel=0.01)
+        assert figures[names[supply].format(state="mean")] == pytest.approx([4 * scale], rel=0.01)
+
+
+# the run stops at 15 ns, after both edges of A and before the end of the period over which the energy is taken
+@pytest.mark.parametrize("bench", GATES)
+def test_gate_bench_prints_no_energy_past_an_abort(bench, tmp_path):
+    name, ports, prefix, a, x = CELLS[bench]
+    cell = delay_cell(name, ports, 300e-12, 300e-12, high=x, threshold=a / 2).replace(".ends", abort_at("15n") + "\n.ends")
+    figures = run_bench(bench, cell, tmp_path)
+    assert figures[f"{prefix}_fall_ps"] == pytest.approx([306], abs=3)
+    assert not [figure for figure in figures if figure.endswith("_fj")]
+    assert [figure for figure in figures if figure.endswith("_mean_na")]
 
 
 # swing

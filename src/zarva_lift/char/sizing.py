@@ -234,9 +234,8 @@ def simulate(subckt, cell, corner):
     return levels(figures(transient(subckt, cell, corner)), corner)
 
 
-def integral(output, name):
+def window(output, name, start, stop):
     # ngspice prints 0 for an integral whose window misses the run, so the window is checked as well
-    start, stop = WINDOWS[name]
     match = re.search(rf"^\s*{name}\s+=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$", output, re.M)
     if match is None:
         raise MeasureError(f"ngspice printed no {name}")
@@ -248,6 +247,10 @@ def integral(output, name):
             or not math.isclose(end, stop, rel_tol=1e-3):
         raise MeasureError(f"bad {name}: {match.group(0).strip()}")
     return value
+
+
+def integral(output, name):
+    return window(output, name, *WINDOWS[name])
 
 
 # kit cells that drive A, inverting, with their spare inputs tied high
@@ -456,9 +459,280 @@ def study_power():
         print(f"{design:12} {number(result['rise_ps']):>7} {number(result['fall_ps']):>7} {limit:13.2f}")
 
 
+# the isolation cells: each device's total width in um and fingers
+ISOLO_SIZES = {
+    "MP0": (0.45, 1), "MN0": (0.3, 1),
+    "MP1": (0.5, 1), "MN1": (0.3, 1),
+    "MP2": (1.12, 1), "MP3": (1.12, 1), "MN2": (0.74, 1), "MN3": (0.5, 1),
+    "MP4": (0.3, 1), "MN4": (0.3, 1),
+    "MN5": (0.3, 1),
+}
+HVISOLO_SIZES = {
+    "MN1": (0.6, 1), "MN2": (0.6, 1), "MP1": (0.56, 1), "MP2": (0.56, 1),
+    "MN3": (0.8, 2), "MP3": (1.12, 2),
+}
+ISOLO_START = dict(ISOLO_SIZES, MP0=(0.3, 1), MP2=(1.0, 1), MP3=(1.0, 1), MN2=(0.5, 1))
+HVISOLO_START = dict(HVISOLO_SIZES, MP1=(0.3, 1), MP2=(0.3, 1), MN3=(0.4, 1), MP3=(0.56, 1))
+
+# name, drain gate source bulk, model, length in um
+ISOLO_DEVICES = [
+    ("MP0", "ISO ISO_N VDD VDD", "sg13_hv_pmos", 0.40),
+    ("MN0", "ISO ISO_N VSS VSS", "sg13_hv_nmos", 0.45),
+    ("MP1", "A_N A VDD VDD", "sg13_lv_pmos", 0.13),
+    ("MN1", "A_N A VSS VSS", "sg13_lv_nmos", 0.13),
+    ("MP2", "XP A_N VDD VDD", "sg13_lv_pmos", 0.13),
+    ("MP3", "X ISO XP VDD", "sg13_lv_pmos", 0.13),
+    ("MN2", "X A_N VSS VSS", "sg13_lv_nmos", 0.13),
+    ("MN3", "X ISO VSS VSS", "sg13_lv_nmos", 0.13),
+    ("MP4", "ISOH ISO_N VDDH VDDH", "sg13_hv_pmos", 0.40),
+    ("MN4", "ISOH ISO_N VSS VSS", "sg13_hv_nmos", 0.45),
+    ("MN5", "X ISOH VSS VSS", "sg13_hv_nmos", 0.45),
+]
+# A on the upper nmos of the stack, so that the inner node is already low while EN is high
+HVISOLO_DEVICES = [
+    ("MN1", "X_N A S VSS", "sg13_hv_nmos", 0.45),
+    ("MN2", "S EN VSS VSS", "sg13_hv_nmos", 0.45),
+    ("MP1", "X_N A VDDH VDDH", "sg13_hv_pmos", 0.40),
+    ("MP2", "X_N EN VDDH VDDH", "sg13_hv_pmos", 0.40),
+    ("MP3", "X X_N VDDH VDDH", "sg13_hv_pmos", 0.40),
+    ("MN3", "X X_N VSS VSS", "sg13_hv_nmos", 0.45),
+]
+
+# ports, devices and the supplies of A, the enable and X; the enable is ISO_N of zs_isolo_1 and B of the kit's and2
+GATES = {
+    "zs_isolo_1": ("A ISO_N X VDD VDDH VSS", ISOLO_DEVICES, ("vdd", "vddh", "vdd")),
+    "zs_hvisolo_1": ("A EN X VDD VDDH VSS", HVISOLO_DEVICES, ("vddh", "vddh", "vddh")),
+    "sg13g2_and2_1": ("X A B VDD VSS", None, ("vdd", "vdd", "vdd")),
+}
+KIT_AND2 = "sg13g2_and2_1"
+GATE_CORNERS = ("ss", "tt")
+FORCED = 1e-6
+
+
+def gate(cell, sizes):
+    ports, devices, _ = GATES[cell]
+    lines = [f".subckt {cell} {ports}"]
+    for name, nodes, model, length in devices:
+        width, fingers = sizes[name]
+        lines.append(f"X{name} {nodes} {model} w={width:.4f}u l={length}u ng={fingers}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def and2():
+    return f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
+
+
+def instance(cell, name, a, enable, x, vdd, vddh):
+    if cell == KIT_AND2:
+        return f"{name} {x} {a} {enable} {vdd} VSS {cell}\n"
+    return f"{name} {a} {enable} {x} {vdd} {vddh} VSS {cell}\n"
+
+
+def levels_of(cell, corner):
+    return [CORNERS[corner][supply] for supply in GATES[cell][2]]
+
+
+# A rises at 1 ns and 21 ns and falls at 11 ns with the enable high, then the enable falls at 31 ns and rises at 41 ns
+GATE_TRANSIENT = """\
+VDD VDD 0 {vdd}
+VDDH VDDH 0 {vddh}
+VSS VSS 0 0
+VA A 0 PWL(0 0 1n 0 {a_up} {a} 11n {a} {a_down} 0 21n 0 {a_again} {a})
+VEN EN 0 PWL(0 {enable} 31n {enable} {enable_down} 0 41n 0 {enable_up} {enable})
+CL X 0 10f
+.control
+set num_threads=1
+tran 1p 51n 0 10p
+meas tran rise trig v(a) val={half_a} rise=1 targ v(x) val={half_x} rise=1
+meas tran fall trig v(a) val={half_a} fall=1 targ v(x) val={half_x} fall=1
+meas tran rise_slew trig v(x) val={low_x} rise=1 targ v(x) val={high_x} rise=1
+meas tran fall_slew trig v(x) val={high_x} fall=1 targ v(x) val={low_x} fall=1
+meas tran enable_fall trig v(en) val={half_enable} fall=1 td=30n targ v(x) val={half_x} fall=1 td=30n
+meas tran enable_rise trig v(en) val={half_enable} rise=1 td=30n targ v(x) val={half_x} rise=1 td=30n
+meas tran x_high find v(x) at=10.9n
+meas tran x_low find v(x) at=20.9n
+meas tran x_isolated find v(x) at=40.9n
+meas tran x_released find v(x) at=50.9n
+let from_vdd = -v(vdd) * i(vdd)
+let from_vddh = -v(vddh) * i(vddh)
+meas tran energy_vdd integ from_vdd from=1n to=21n
+meas tran energy_vddh integ from_vddh from=1n to=21n
+.endc
+"""
+GATE_WINDOW = (1e-9, 21e-9)
+
+# (A, enable) in every static input state
+STATES = ((0, 0), (0, 1), (1, 0), (1, 1))
+
+
+def state_name(state):
+    return f"a{state[0]}_en{state[1]}"
+
+
+def gate_transient(cell, corner):
+    a, enable, x = levels_of(cell, corner)
+    tramp = 100e-12 / 0.6
+    return instance(cell, "Xdut", "A", "EN", "X", "VDD", "VDDH") + GATE_TRANSIENT.format(
+        vdd=CORNERS[corner]["vdd"], vddh=CORNERS[corner]["vddh"], a=a, enable=enable,
+        a_up=1e-9 + tramp, a_down=11e-9 + tramp, a_again=21e-9 + tramp,
+        enable_down=31e-9 + tramp, enable_up=41e-9 + tramp,
+        half_a=a / 2, half_enable=enable / 2, half_x=x / 2, low_x=0.2 * x, high_x=0.8 * x)
+
+
+def gate_static(cell, corner):
+    """One copy for each input state and one for the clamp, each on supplies of its own, at one operating point."""
+    a, enable, _ = levels_of(cell, corner)
+    vdd, vddh = CORNERS[corner]["vdd"], CORNERS[corner]["vddh"]
+    lines = ["VSS VSS 0 0"]
+    for state in STATES:
+        name = state_name(state)
+        lines += [f"VDD_{name} VDD_{name} 0 {vdd}", f"VDDH_{name} VDDH_{name} 0 {vddh}",
+                  f"VA_{name} A_{name} 0 {a * state[0]}", f"VEN_{name} EN_{name} 0 {enable * state[1]}",
+                  instance(cell, f"X{name}", f"A_{name}", f"EN_{name}", f"X_{name}", f"VDD_{name}", f"VDDH_{name}")]
+
+    # VDD at 0 V, A and the enable low, the current forced into X
+    if cell != KIT_AND2:
+        lines += ["VDD_CLAMP VDD_CLAMP 0 0", f"VDDH_CLAMP VDDH_CLAMP 0 {vddh}", f"IX 0 X_CLAMP {FORCED}",
+                  instance(cell, "XCLAMP", "VSS", "VSS", "X_CLAMP", "VDD_CLAMP", "VDDH_CLAMP")]
+
+    lines += [".control", "set num_threads=1", "op"]
+    for state in STATES:
+        name = state_name(state)
+        lines += [f"let leak_vdd_{name} = -i(vdd_{name})", f"let leak_vddh_{name} = -i(vddh_{name})",
+                  f"print leak_vdd_{name} leak_vddh_{name}"]
+    if cell != KIT_AND2:
+        lines += ["let x_clamp = v(x_clamp)", "print x_clamp"]
+    lines.append(".endc")
+    return "\n".join(line.rstrip("\n") for line in lines) + "\n"
+
+
+def gate_deck(cell, subckt, corner, kind):
+    body = gate_static(cell, corner) if kind == "static" else gate_transient(cell, corner)
+    return f"* {cell} {kind} at {corner}\n" + header(corner) + subckt + body + ".end\n"
+
+
+def needed(values, names):
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise MeasureError(f"ngspice printed no {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def largest(named):
+    """(value, name) of the largest entry. None, a delay that never happened, counts as larger than any number."""
+    for name, value in named.items():
+        if value is None:
+            return None, name
+    name = max(named, key=named.get)
+    return named[name], name
+
+
+def gate_timing(cell, subckt, corner):
+    output = ngspice(gate_deck(cell, subckt, corner, "transient"))
+    values = figures(output)
+    x = levels_of(cell, corner)[2]
+    high, low, isolated, released = needed(values, ("x_high", "x_low", "x_isolated", "x_released"))
+    result = {
+        "works": min(high, released) > 0.9 * x and max(low, isolated) < 0.1 * x,
+        "energy_vdd_fj": window(output, "energy_vdd", *GATE_WINDOW) * 1e15,
+        "energy_vddh_fj": window(output, "energy_vddh", *GATE_WINDOW) * 1e15,
+    }
+    for name in ("rise", "fall", "rise_slew", "fall_slew", "enable_fall", "enable_rise"):
+        result[name + "_ps"] = values[name] * 1e12 if name in values else None
+    result["a_ps"], result["a_edge"] = largest({"rise": result["rise_ps"], "fall": result["fall_ps"]})
+    result["enable_ps"], result["enable_edge"] = largest(
+        {"fall": result["enable_fall_ps"], "rise": result["enable_rise_ps"]})
+    both = None not in (result["a_ps"], result["enable_ps"])
+    result["ratio"] = result["enable_ps"] / result["a_ps"] if both else None
+    return result
+
+
+def gate_leakage(cell, subckt, corner):
+    values = figures(ngspice(gate_deck(cell, subckt, corner, "static")))
+    result = {"clamp_mv": None if cell == KIT_AND2 else needed(values, ["x_clamp"])[0] * 1e3}
+    for supply in ("vdd", "vddh"):
+        currents = needed(values, [f"leak_{supply}_{state_name(state)}" for state in STATES])
+        result[f"leak_{supply}_na"] = {state: current * 1e9 for state, current in zip(STATES, currents)}
+        result[f"leak_{supply}_mean_na"] = sum(currents) / len(currents) * 1e9
+
+    # the worst state draws the most power from both supplies together
+    vdd, vddh = CORNERS[corner]["vdd"], CORNERS[corner]["vddh"]
+    power = {state_name(state): result["leak_vdd_na"][state] * vdd + result["leak_vddh_na"][state] * vddh
+             for state in STATES}
+    result["worst_nw"], result["worst_state"] = largest(power)
+    result["mean_nw"] = sum(power.values()) / len(power)
+    return result
+
+
+ISOLO_STUDY = {
+    "start": ISOLO_START,
+    "chosen": ISOLO_SIZES,
+    "MP0 0.30": dict(ISOLO_SIZES, MP0=(0.3, 1)),
+    "MP0 0.60": dict(ISOLO_SIZES, MP0=(0.6, 1)),
+    "MN5 0.45": dict(ISOLO_SIZES, MN5=(0.45, 1)),
+    "MN1 0.42": dict(ISOLO_SIZES, MN1=(0.42, 1)),
+    "MN3 0.74": dict(ISOLO_SIZES, MN3=(0.74, 1)),
+    "NOR 1.50/0.50": dict(ISOLO_SIZES, MP2=(1.5, 1), MP3=(1.5, 1), MN2=(0.5, 1)),
+}
+HVISOLO_STUDY = {
+    "start": HVISOLO_START,
+    "chosen": HVISOLO_SIZES,
+    "output x1": dict(HVISOLO_SIZES, MN3=(0.4, 1), MP3=(0.56, 1)),
+    "output x1, MP1/2 0.45": dict(HVISOLO_START, MP1=(0.45, 1), MP2=(0.45, 1)),
+    "MP1/2 0.30": dict(HVISOLO_SIZES, MP1=(0.3, 1), MP2=(0.3, 1)),
+    "MP1 0.56, MP2 0.30": dict(HVISOLO_SIZES, MP2=(0.3, 1)),
+    "MN1/2 0.80": dict(HVISOLO_SIZES, MN1=(0.8, 1), MN2=(0.8, 1)),
+}
+
+
+def energy(value):
+    # adding 0.0 turns a rounded -0.0 into 0.0
+    return f"{round(value, 1) + 0.0:.1f}"
+
+
+def gate_study(cell, chosen, study):
+    designs = {name: gate(cell, sizes) for name, sizes in study.items()}
+    designs[KIT_AND2] = and2()
+    runs = [(name, corner) for name in designs for corner in GATE_CORNERS]
+
+    def measure(run):
+        name, corner = run
+        subject = KIT_AND2 if name == KIT_AND2 else cell
+        return gate_timing(subject, designs[name], corner), gate_leakage(subject, designs[name], corner)
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        results = list(pool.map(measure, runs))
+
+    print(f"{cell}, chosen sizes")
+    print("  ".join(f"{device} {size_text(size)}" for device, size in chosen.items()))
+    for name, sizes in study.items():
+        changed = [device for device in sizes if sizes[device] != chosen[device]]
+        if changed:
+            print(f"{name:22} " + ", ".join(f"{device} {size_text(sizes[device])}" for device in changed))
+    print()
+    print("design                 corner  rise_ps fall_ps rise_slew fall_slew en_fall en_rise ratio "
+          "vdd_fj vddh_fj leak_vdd_na leak_vddh_na worst_nw worst_state clamp_mv works")
+    for (name, corner), (timing, static) in zip(runs, results):
+        ratio = "fail" if timing["ratio"] is None else f"{timing['ratio']:.2f}"
+        clamp = "-" if static["clamp_mv"] is None else f"{static['clamp_mv']:.2f}"
+        print(f"{name:22} {corner:6} {number(timing['rise_ps']):>8} {number(timing['fall_ps']):>7} "
+              f"{number(timing['rise_slew_ps']):>9} {number(timing['fall_slew_ps']):>9} "
+              f"{number(timing['enable_fall_ps']):>7} {number(timing['enable_rise_ps']):>7} {ratio:>5} "
+              f"{energy(timing['energy_vdd_fj']):>6} {energy(timing['energy_vddh_fj']):>7} "
+              f"{static['leak_vdd_mean_na']:11.3g} {static['leak_vddh_mean_na']:12.3g} "
+              f"{static['worst_nw']:8.3g} {static['worst_state']:>11} {clamp:>8} {timing['works']}")
+
+
 def bench(path, corner, make):
     title, body = Path(path).read_text().split("\n", 1)
-    deck = title + "\n" + header(corner) + make() + body
+    cells = make()
+    for cell, sizes in (("zs_isolo_1", ISOLO_SIZES), ("zs_hvisolo_1", HVISOLO_SIZES)):
+        if cell in body:
+            cells += gate(cell, sizes)
+    if KIT_AND2 in body:
+        cells += and2()
+    deck = title + "\n" + header(corner) + cells + body
     for name, value in figures(ngspice(deck)).items():
         print(f"{name} = {value:g}")
 
@@ -466,8 +740,8 @@ def bench(path, corner, make):
 def main():
     parser = argparse.ArgumentParser(prog="python -m zarva_lift.char.sizing")
     parser.add_argument("--sweep", choices=["core", "output", "input", "latch", "na"])
-    parser.add_argument("--study", choices=["input", "power", "drivers"])
-    parser.add_argument("--bench", help="run a signoff bench deck on the schematic cell")
+    parser.add_argument("--study", choices=["input", "power", "drivers", "isolo", "hvisolo"])
+    parser.add_argument("--bench", help="run a signoff bench deck on the schematic cells")
     parser.add_argument("--corner", default="ss", choices=sorted(CORNERS))
     parser.add_argument("--stage", choices=sorted(STAGES))
     parser.add_argument("--keeper", default=KEEPER, choices=sorted(KEEPERS))
@@ -484,6 +758,10 @@ def main():
         study_power()
     elif args.study == "drivers":
         study_drivers()
+    elif args.study == "isolo":
+        gate_study("zs_isolo_1", ISOLO_SIZES, ISOLO_STUDY)
+    elif args.study == "hvisolo":
+        gate_study("zs_hvisolo_1", HVISOLO_SIZES, HVISOLO_STUDY)
     elif args.sweep == "core":
         sweep(SIZES, {
             "pull_down": [(2.4, 1), (2.4, 2), (3.0, 2), (3.6, 2), (3.9, 1), (3.9, 2), (4.8, 2)],
