@@ -639,6 +639,198 @@ Layout
 
 The lower row is that of zs_lsup_1, the input inverter at the left edge and the pull-downs in one Activ, with MN6 placed right of them and the EN pin on a pad below MN6. In the upper row MN4 sits at the left as in zs_lsup_1, and the VDDH NWell holds the keeper, the series pair as one stack (VDDH, EN_N, XP, NB, X from the bottom) and, under them, the ntap1 and MP6. MN5 and MN3 share one stack right of the NWell with X in the middle (VSS, EN_N, X, NB, VSS), and the X pin is on its drain strip. NB runs as one GatPoly line from MN4 through MP1 to MP3 and MN3, and crosses the VDD rail in a GatPoly bar to a contact beside the A_N line, from which Metal1 runs to MN1's drain. EN reaches MP6 on MP6's own gate line, EN_N crosses back to the output stack in a GatPoly jumper, and NA crosses on the same Metal2 hop as in zs_lsup_1. The VDDH track is at x = 3.60 um (k = 7), over the keeper. The cell is two sites wider than zs_lsup_1 because the VDDH NWell holds MP6 and the 1.2 um series stack, and the output nmos right of it then needs NW.d1 plus 0.30 um to the right edge, 8.525 um in all.
 
+zs_isolo_1
+----------
+
+zs_isolo_1 is the isolation cell of the 1.2 V side, X = A & ISO_N, with A and X at VDD and ISO_N at VDDH. ISO_N low holds X at VSS whatever A is, also while VDD is at 0 V, so a block whose core is switched off presents defined zeros to the logic it feeds. ISO_N has the sense of zs_lsupen_1's EN, so one VDDH-side signal drives both. It is 16 sites wide (7.68 by 7.56 um, 58.1 um2).
+
+ISO_N never reaches an lv gate. It drives an hv-gate inverter on VDD (MP0, MN0), whose output ISO is a VDD-level copy of the isolation request, and an hv inverter on VDDH (MP4, MN4), whose output ISOH drives the hv clamp MN5 on X. The lv logic is a NOR of A_N and ISO (MP2, MP3, MN2, MN3) after an lv inverter of A (MP1, MN1). While VDD is on, the NOR alone gives X = A & ISO_N and the clamp only adds its pull-down to a low X. While VDD is at 0 V, ISO is at 0 V and the NOR drives nothing, but ISOH follows VDDH and MN5 holds X at VSS. MP4 sits in an hv NWell on VDDH, so the cell has a real VDDH port, and ISO_N's Liberty level is VDDH.
+
+A must be a VDD-level signal and ISO_N a VDDH-level one. A VDD-level signal on ISO_N leaves MP4 partly on and ISOH at the ratio of MP4 against MN4.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - level
+     - layer
+     - description
+   * - A
+     - input
+     - VDD
+     - Metal1
+     - data input
+   * - ISO_N
+     - input
+     - VDDH
+     - Metal1
+     - isolation, X at VSS while low
+   * - X
+     - output
+     - VDD
+     - Metal1
+     - data output, X = A & ISO_N
+   * - VDD
+     - inout
+     - 1.2 V
+     - Metal1
+     - core supply, middle rail
+   * - VDDH
+     - inout
+     - 3.3 V
+     - Metal2
+     - high supply, on the template's VDDH track
+   * - VSS
+     - inout
+     - 0 V
+     - Metal1
+     - bottom and top rails
+
+Devices
+~~~~~~~
+
+Every device has m=1 and one finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - model
+     - drain, gate, source
+     - W (um)
+     - L (um)
+     - function
+   * - MP0
+     - sg13_hv_pmos
+     - ISO, ISO_N, VDD
+     - 0.3
+     - 0.4
+     - hv-gate inverter on VDD
+   * - MN0
+     - sg13_hv_nmos
+     - ISO, ISO_N, VSS
+     - 0.3
+     - 0.45
+     - hv-gate inverter on VDD
+   * - MP1
+     - sg13_lv_pmos
+     - A_N, A, VDD
+     - 1.0
+     - 0.13
+     - inverter of A
+   * - MN1
+     - sg13_lv_nmos
+     - A_N, A, VSS
+     - 0.5
+     - 0.13
+     - inverter of A
+   * - MP2
+     - sg13_lv_pmos
+     - XP, A_N, VDD
+     - 1.0
+     - 0.13
+     - NOR pull-up
+   * - MP3
+     - sg13_lv_pmos
+     - X, ISO, XP
+     - 1.0
+     - 0.13
+     - NOR pull-up, cut off while isolating
+   * - MN2
+     - sg13_lv_nmos
+     - X, A_N, VSS
+     - 0.5
+     - 0.13
+     - NOR pull-down
+   * - MN3
+     - sg13_lv_nmos
+     - X, ISO, VSS
+     - 0.5
+     - 0.13
+     - NOR pull-down while isolating
+   * - MP4
+     - sg13_hv_pmos
+     - ISOH, ISO_N, VDDH
+     - 0.3
+     - 0.4
+     - inverter of ISO_N on VDDH
+   * - MN4
+     - sg13_hv_nmos
+     - ISOH, ISO_N, VSS
+     - 0.3
+     - 0.45
+     - inverter of ISO_N on VDDH
+   * - MN5
+     - sg13_hv_nmos
+     - X, ISOH, VSS
+     - 0.3
+     - 0.45
+     - clamp of X while VDD is off
+
+The lv devices share one Activ for the pmos and one for the nmos, so MP1 has the 1.0 um of the NOR pmos and MN1 the 0.5 um of the NOR nmos. MN5 is the narrowest contacted hv nmos and holds X at 7.2 mV with 1 uA forced into it at ss (Results).
+
+Layout
+~~~~~~
+
+The lv devices sit at the left edge of the lower row, the pmos in the kit's band and the nmos below it, on three gate columns (A, A_N, ISO) that both stacks share. The A pin is a pad left of the A gate between the stacks, and X is a Metal1 line between the stacks from the NOR's drains to the clamp MN5, right of the lv column. A_N joins the two drains at the left edge to its gate pad on a short Metal2 loop, because the channel between the stacks holds the A pin, the A_N pad and the X line and leaves no room for it on Metal1. The ISO gate column rises under the VDD rail into the upper row and ends on a pad below the ISO_N line.
+
+The upper row holds the four devices of ISO_N on one horizontal GatPoly line: MP0 in a part of the VDD band that rises above the kit's band height inside the cell (0.31 um in from the edge, so that a mirrored copy of the cell keeps NW.b), MN0 in the left gap, MP4 in the VDDH NWell above its ntap1 and MN4 in the right gap. ISOH runs in Metal1 from the drains of MP4 and MN4 to a pad on MN5's gate column, which rises from the lower row. The ISO_N pin is a pad on the gate line between MN0 and that column. ThickGateOx covers the upper row from 0.43 um in from each edge and, below the VDD rail, only the part right of the lv column.
+
+The cell is 16 sites, one more than the narrowest cell with all three columns (15 sites, 54.4 um2). The VDDH NWell covers only the upper row, from y = 4.23 um, and must keep NW.b1 both from the rising part of the VDD band around MP0 (to x = 1.85 um) and, diagonally, from the corner of the lv pmos band at (2.25, 3.61) um. The diagonal sets its left edge at 3.94 um, and NW.c1 round MP4 plus NW.b1 and 0.30 um to the right neighbour's band give 7.62 um. 15 sites would need the lv pmos band to end about 0.45 um further left or lower, or the ntap1 of the VDDH NWell beside MP4 instead of above it.
+
+Sizing
+~~~~~~
+
+The sizes were studied on the schematic with ``python -m zarva_lift.char.sizing --study isolo`` at ss and tt, with 100 ps input transitions and 10 fF. The study's preferred set differs from the drawn one in MP0 (0.45 um, so that X falls within 1.7 times the slower A-to-X edge once ISO_N falls), in the NOR (1.12 um pmos and 0.74 um MN2, the proportions of the kit's sg13g2_nor2_1) and in MP1 and MN1 (0.5 and 0.3 um). The drawn cell keeps its first sizes, because the circuit must change for the reason below before sizes are frozen.
+
+.. list-table:: Schematic figures at ss (1.08 V, 3.0 V, 125 C)
+   :header-rows: 1
+
+   * - set
+     - A to X rise (ps)
+     - A to X fall (ps)
+     - ISO_N fall to X fall (ps)
+     - ISO_N rise to X rise (ps)
+     - energy per 20 ns, VDD (fJ)
+     - mean leakage, VDD (nA)
+   * - starting set (MP0 0.3, NOR 1.0 and 0.5, MP1 0.5, MN1 0.3)
+     - 260
+     - 196
+     - 461
+     - 222
+     - 21.1
+     - 0.43
+   * - preferred set
+     - 261
+     - 179
+     - 435
+     - 215
+     - 22.8
+     - 0.48
+   * - sg13g2_and2_1, schematic
+     - 179
+     - 158
+     - 168
+     - 188
+     - 21.5
+     - 0.58
+
+While ISO_N falls with A high, MN5 turns on through the VDDH inverter before MP0 has pulled ISO up, so MN5 fights MP2 and MP3 for 0.3 to 0.5 ns and X falls slowly until ISO rises.
+
+Voltage across the lv devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lv-voltage bench (Results) finds up to 1.20 times VDD across MP3 at ss and 1.19 times at tt, against 1.10 times allowed, so the cell is not released and stays on the pending list as cell:zs_isolo_1. ISO_N itself never reaches an lv gate. Two effects of the layout as drawn exceed the bound:
+
+* ISO is held only by MP0 and MN0, which are weak at VDD, and each ISO_N edge of 3 V couples into it through their gate overlap and channel charge. ISO dips 0.24 V below VSS when ISO_N falls and rises 0.14 V above VDD when ISO_N rises, for about 0.3 ns, and MP3 and MN3 carry that on their gates. The dip stays near 0.25 V with a 1 ns ISO_N edge and 0.16 V with a 2 ns edge.
+* XP floats between MP2 and MP3 while the cell isolates with A low, and MP2's channel charge lifts it 0.2 V above VDD when A falls, so MP3 holds 1.28 V from drain to source until A rises again.
+
+Schematic runs at ss with 100 ps ISO_N edges bound the fixes. They were made with decks that are not part of the project, and the fix is not chosen yet. MP3 nearest VDD (XP between MP3 and MP2) removes the second effect. The first needs more capacitance on ISO, an lv pmos gate of 0.5 to 1 um2 (ISO within 0.10 to 0.06 V of the rails), or a second hv-gate inverter on VDD that takes ISO and drives an lv NAND and inverter (its output within 0.09 V of the rails with a NAND of 1.12 and 0.74 um, 0.06 V with one twice as wide), or MP3 and MN3 as hv devices, which moves about 0.1 V of coupling onto XP instead. Each of these costs area in the lv column or a second hv pmos in the VDD band.
+
 zs_hvisolo_1
 ------------
 
@@ -748,7 +940,7 @@ Every device has m=1.
      - 1
      - output inverter
 
-These are the starting sizes, which stand until the sizing study at ss. With them MN3 holds X at 5.7 mV with 1 uA forced into it at ss (Results).
+These are the starting sizes. ``python -m zarva_lift.char.sizing --study hvisolo`` compares them at ss with other sets on the schematic (100 ps input, 10 fF). The fastest balanced set has a two-finger output stage (MN3 2 x 0.40 um, MP3 2 x 0.56 um, the output of zs_lsup_1) and 0.56 um NAND pmos, and gives 261 ps rise and 265 ps fall against 319 and 341 ps for the drawn sizes. The generator draws the output as single fingers, and as single fingers of 0.8 and 1.12 um the cell grows to 15 sites, so the drawn sizes stand until the output is drawn in two fingers. MN3 holds X at 5.7 mV with 1 uA forced into it at ss (Results).
 
 Layout
 ~~~~~~

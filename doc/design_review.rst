@@ -101,6 +101,82 @@ Findings of the review of the architecture
      - The template uses NW.c1 for the hv pmos and NW.e1 for the hv ntap1.
      - ``zarva-lift rules check`` (rows NW.c1 and NW.e1) and the drc check of ``signoff run``.
 
+Findings of the second round of the review of the architecture
+-----------------------------------------------------------------
+
+The rows are numbered as in the second round of the review of the architecture, with an A before the number. The step is that of the plan's order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 28 10 22 18
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A15
+     - An up-shifter powered up mid-rail when VDDH came first
+     - zs_lsup_1 as first drawn, VDD at 0 V, VDDH ramped in 10 us at tt: X at 1.09 V and 80 uA from VDDH, while the kit's sg13g2_LevelUp comes up low.
+     - breaks a requirement
+     - The redrawn core has a half-latch nmos that makes the keeper ratioed and asymmetric.
+     - Locked rows lsup_powerup_low, lsup_powerup_iddh and lsupen_powerup_low (benches/powerup.sp), met at tt and ss.
+   * - A16
+     - A pmos-only keeper does not retain cleanly with VDD off
+     - The low keeper node drifts to 0.85 V and the output inverter draws microamperes from VDDH.
+     - breaks a requirement for the retaining flip-flop
+     - Every latch that retains through core off is a pair of cross-coupled hv inverters.
+     - Step 3, zs_lsdfrbp_1 with the locked rows lsdfrbp_keeps_high, _low and lsdfrbp_core_off_iddh, pending.
+   * - A17
+     - The VDDH pin is on no routing grid
+     - The pin is centred at (k + 1/2) x 0.48 um, on neither the 0.42 um tracks of the ORFS platform nor the 0.48 um tracks at offset 0 of the tech LEF.
+     - costs quality
+     - The template and its page no longer call the pin a track. The floorplan places each column where its trunk lies on a Metal2 track.
+     - tests/test_template.py for the pin's place. Step 5, the cfgreg floorplan script, pending as block:cfgreg.
+   * - A18
+     - pdngen shorts VSS to a VDDH trunk without a word
+     - A column under a TopMetal1 stripe gets VSS via stacks on its trunk.
+     - blocks the mission
+     - Columns stand between the stripes, and the floorplan script fails when a trunk meets a stripe's via stack.
+     - Step 5, routed lvs and the floorplan script's own test, pending as block:cfgreg and zarva:routed.
+   * - A19
+     - The skew case could not be locked by the project
+     - Low VDD, high VDDH and cold had no corner, and the lock refused new rows.
+     - breaks a requirement
+     - Swing rows at ss with VDDH 3.6 V and -40 C are locked for every up-shifting cell, and the sizing study adds sf devices.
+     - Locked rows lsup_swing_*_skew and lsupen_swing_*_skew, met. lsdfrbp_swing_*_skew wait for step 3.
+   * - A20
+     - At cold start nothing resets the register
+     - VDDH first with ISO high, then VDD with RESET_B pulsed, then ISO low: the latches keep their power-up pattern.
+     - breaks a requirement
+     - At cold start the isolation control releases while RESET_B is still low, and READY is a seventeenth register bit on the VDDH side.
+     - Step 5, power_cycle.sp in cfgreg, pending as block:cfgreg.
+   * - A21
+     - The routed block would not use every row cell
+     - Some row cells had no user in the lifted wrapper, so routed could never pass.
+     - blocks the mission
+     - A table gives every row cell its job in the lifted cfgreg.
+     - Step 5, routed in signoff run, pending as zarva:routed.
+   * - A22
+     - The planned zs_isolo_1 put VDDH on lv gates
+     - Its lv NOR took ISO buffered on VDDH, so in core off an lv nmos had 3.3 V from gate to source.
+     - breaks a requirement
+     - ISO_N enters an hv-gate inverter on VDD, and the lv-voltage bench covers every cell and mode.
+     - benches/lv_stress.sp with the rows lsup_lv_stress and lsupen_lv_stress, met, and tests/test_stress.py, which reads 2.78 times VDD from a stand-in wired as the first sketch. zs_isolo_1 as drawn keeps ISO_N off lv gates but exceeds the bound by coupling onto ISO (Cells, zs_isolo_1), so it has no row and stays pending as cell:zs_isolo_1. The level check of both directions is step 5.
+   * - A23
+     - A power-up fix by coupling depends on the ramp
+     - Coupled charge holds NB through a 10 us ramp and leaks away in a 1 ms ramp.
+     - breaks a requirement
+     - The powerup rows print a 10 us and a 10 ms ramp under one figure, and the keeper is ratioed.
+     - Locked powerup rows, met at both ramps.
+   * - A24
+     - A 0.21 um pin takes no via without a patch
+     - Via1 with V1.c1 on two sides needs 0.29 by 0.21 um of Metal1.
+     - costs quality
+     - Every Metal1 signal pin holds a 0.29 by 0.21 um landing, the VDDH trunk excepted.
+     - tests/test_lef.py, test_signal_pins_take_a_landing, for zs_lsup_1, zs_lsupen_1, zs_isolo_1 and zs_hvisolo_1.
+
 Findings made while building step 1
 -----------------------------------
 

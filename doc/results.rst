@@ -74,20 +74,126 @@ zs_lsupen_1
 
 The area is 65.32 um2 (18 sites). The delays come from ``signoff sim signoff/zarva.toml lsupen_delay --corner ss`` and ``--corner tt`` (benches/lsupen_delay.sp), and appear at ss in the stretch rows lsupen_rise and lsupen_fall, and the clamp figures from ``signoff sim signoff/zarva.toml clamp`` at the same corners (benches/clamp.sp, rows lsupen_clamp_vdd_off and lsupen_clamp_vdd_on). The kit has no level shifter with an enable. Its nearest pair, an sg13g2_LevelUp and an sg13g2_and2_1 on VDDH, is not a row arrangement and was not measured.
 
-zs_hvisolo_1
-------------
+Isolation cells against sg13g2_and2_1
+-------------------------------------
+
+The kit has no isolation cell, so both cells are set beside sg13g2_and2_1, the AND of the same function, measured the same way on its layout extracted by signoff. sg13g2_and2_1 has thin-oxide devices only and runs at VDD, while zs_hvisolo_1 switches its output at VDDH, so the energy of zs_hvisolo_1 is that of a 3.3 V swing. Delays are A to X with the enable (B of sg13g2_and2_1) high, 100 ps input transition (20 to 80%), 10 fF, from 50% of the input's supply to 50% of the output's. Energy is per cycle of A (one rise and one fall in 20 ns) from each supply, and leakage is the mean over the four input states.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - ss
-     - tt
-   * - X with VDD at 0 V, A at VDDH, EN low, 1 uA into X (mV)
-     - 5.71
-     - 3.68
+     - zs_isolo_1
+     - zs_hvisolo_1
+     - sg13g2_and2_1
+   * - sites
+     - 16 (double height)
+     - 13 (double height)
+     - 5 (single height)
+   * - area (um2)
+     - 58.06
+     - 47.17
+     - 9.07
+   * - A to X rise at ss (ps)
+     - 236.8
+     - 334.4
+     - 171.7
+   * - A to X fall at ss (ps)
+     - 167.3
+     - 379.7
+     - 151.5
+   * - A to X rise at tt (ps)
+     - 161.3
+     - 218.0
+     - 119.8
+   * - A to X fall at tt (ps)
+     - 113.8
+     - 254.3
+     - 107.6
+   * - energy per cycle at tt (fJ)
+     - 26.18 from VDD
+     - 170.1 from VDDH
+     - 25.80 from VDD
+   * - energy per cycle at ss (fJ)
+     - 21.19 from VDD
+     - 139.1 from VDDH
+     - 20.99 from VDD
+   * - mean leakage at tt (nA)
+     - 0.081 from VDD, 0.00008 from VDDH
+     - 0.0002 from VDDH
+     - 0.093 from VDD
+   * - mean leakage at ss (nA)
+     - 0.549 from VDD, 0.008 from VDDH
+     - 0.021 from VDDH
+     - 0.579 from VDD
+   * - X with VDD at 0 V, enable low, 1 uA into X, ss and tt (mV)
+     - 7.20, 4.69
+     - 5.71, 3.68
+     - not applicable
 
-The area is 47.17 um2 (13 sites), signoff's figure zs_hvisolo_1.area_um2. The clamp figures come from ``signoff sim signoff/zarva.toml clamp --corner ss`` and ``--corner tt`` (benches/clamp.sp, row hvisolo_clamp_vdd_off). MN3 is half as wide as the clamp MN5 of zs_lsupen_1 and holds X at about twice its voltage. Delays are not measured yet.
+The figures of the zs cells come from ``signoff sim signoff/zarva.toml isolo_delay --corner ss`` and ``--corner tt`` (benches/isolo_delay.sp), the same for hvisolo_delay (benches/hvisolo_delay.sp) and, for the clamp, ``signoff sim signoff/zarva.toml clamp`` (benches/clamp.sp, rows isolo_clamp_vdd_off, isolo_clamp_vdd_on and hvisolo_clamp_vdd_off). The figures of sg13g2_and2_1 come from ``signoff sim signoff/kit_and2.toml and2_delay --corner ss`` and ``--corner tt`` (benches/and2_delay.sp), and its area from ``signoff run signoff/kit_and2.toml --only lvs``. signoff/kit_and2.toml only names the kit's standard-cell GDS and CDL for this comparison and is not a sign-off configuration. The areas of the zs cells are signoff's figures CELL.area_um2. With VDD on, ISO_N low and A high, zs_isolo_1 holds X at 1.75 mV at ss with 1 uA forced in.
+
+The 10 fF load alone takes 10 fF x V x V per cycle from the supply of the output, 11.7 fJ at ss and 14.4 fJ at tt from VDD and 90 fJ at ss and 109 fJ at tt from VDDH. The energy figure of the delay benches is checked against that calculation on stand-in cells in tests/test_benches.py. zs_isolo_1 draws as much per cycle as sg13g2_and2_1 and leaks as much, but is 65 ps slower on the rise at ss because A passes an inverter and a NOR with two pmos in series. zs_hvisolo_1's drawn sizes are the starting ones (Cells, zs_hvisolo_1, Devices).
+
+Voltage across lv devices
+-------------------------
+
+benches/lv_stress.sp takes every cell of the library through the four power modes of the plan in one transient: VDDH first (VDD at 0 V, VDDH ramped in 10 us), normal (every input combination, 100 ps edges, 10 fF on each output), core off (VDD at 0 V for 1 ms with every enable and ISO_N low) and VDDH ramp (VDD on, VDDH taken to 0 V and ramped back in 10 us, once with A low and once with A high). Its post script, ``python -m zarva_lift.stress``, reads the extracted subcircuits that signoff simulated, finds every sg13_lv_nmos and sg13_lv_pmos, and takes for each the largest voltage between any two of its four terminals in each mode. The rows CELL_lv_stress bound the largest over all modes at 1.10 times the corner's VDD, because signoff does not check voltages across devices.
+
+.. list-table:: Largest voltage across an lv device (mV), and the ratio to VDD
+   :header-rows: 1
+
+   * - cell and corner
+     - VDDH first
+     - normal
+     - core off
+     - VDDH ramp
+     - ratio
+     - row
+   * - zs_lsup_1, ss
+     - 10.5
+     - 1104
+     - 1104
+     - 1097
+     - 1.022
+     - lsup_lv_stress, met
+   * - zs_lsup_1, tt
+     - 59.8
+     - 1222
+     - 1222
+     - 1216
+     - 1.018
+     - lsup_lv_stress, met
+   * - zs_lsupen_1, ss
+     - 11.1
+     - 1105
+     - 1105
+     - 1098
+     - 1.023
+     - lsupen_lv_stress, met
+   * - zs_lsupen_1, tt
+     - 294
+     - 1223
+     - 1223
+     - 1216
+     - 1.019
+     - lsupen_lv_stress, met
+   * - zs_isolo_1, ss
+     - 31.6
+     - 1298
+     - 1282
+     - 1116
+     - 1.202
+     - no row, cell pending
+   * - zs_isolo_1, tt
+     - 53.5
+     - 1426
+     - 1426
+     - 1229
+     - 1.189
+     - no row, cell pending
+
+The figures are from ``signoff sim signoff/zarva.toml lv_stress --corner ss`` and ``--corner tt``. zs_hvisolo_1 has no lv device and prints no figure. The excess over 1.00 of the shifters is the overshoot of A_N on 100 ps edges of A. zs_isolo_1 exceeds the bound through coupling onto ISO and XP (Cells, zs_isolo_1, Voltage across the lv devices), so it has no row yet and stays pending. The planted fault of the plan's first zs_isolo_1, ISO_N wired straight to the lv NOR, is not part of the faults check yet, because it fails a row that zs_isolo_1 cannot pass as drawn. tests/test_stress.py runs the deck with a stand-in isolation cell wired that way and reads a ratio of VDDH over VDD, 2.78 at ss.
 
 Power modes
 -----------
@@ -155,7 +261,7 @@ The first zs_lsup_1, with its pmos-only keeper, settled with X near 1.1 V and dr
 Sign-off state
 --------------
 
-``signoff run signoff/zarva.toml`` ends in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for zs_lsup_1, zs_lsupen_1 and zs_hvisolo_1. The abutment check places the three cells beside sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_fill_1, sg13g2_slgcp_1 and sg13g2_dlhq_1. routed, liberty, arcs and the spec rows of cells that are not drawn yet stay open on the pending list. The faults check plants four faults: hv_pulldown_contact (the contacts of the source shared by MN2 and MN1 removed) and lsupen_pins_swapped (the A and EN pin labels swapped) are caught by lvs, rule_nudged_table by ``zarva-lift rules check``, and rule_nudged_layout (Gat.a3 set to 0.445 um) by drc.
+``signoff run signoff/zarva.toml`` ends in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for zs_lsup_1, zs_lsupen_1, zs_isolo_1 and zs_hvisolo_1. zs_isolo_1 stays on the pending list because of its lv-voltage figure. The abutment check places the four cells beside sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_fill_1, sg13g2_slgcp_1 and sg13g2_dlhq_1. routed, liberty, arcs and the spec rows of cells that are not drawn yet stay open on the pending list. The faults check plants four faults: hv_pulldown_contact (the contacts of the source shared by MN2 and MN1 removed) and lsupen_pins_swapped (the A and EN pin labels swapped) are caught by lvs, rule_nudged_table by ``zarva-lift rules check``, and rule_nudged_layout (Gat.a3 set to 0.445 um) by drc.
 
 CI time
 -------
