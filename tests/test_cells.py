@@ -1,6 +1,5 @@
 import pytest
 
-from zarva_lift import rules
 from zarva_lift.cells import zs_isolo_1
 
 
@@ -11,17 +10,13 @@ def test_isolo_lv_pmos_at_the_limit():
         zs_isolo_1.draw(zs_isolo_1.Sizes(lv_p=1.245))
 
 
-@pytest.mark.parametrize("space,fits", [(0.185, True), (0.19, False)])
-def test_isolo_an_pad_beside_the_a_gate(monkeypatch, space, fits):
-    # the A_N pad sits M1.b and a landing left of the X strip, 0.185 um from the A gate as the rules stand
-    original = rules.rule
+@pytest.mark.parametrize("sizes", [{"cap_vdd_w": 0.975}, {"cap_vss_l": 1.10}])
+def test_isolo_capacitors_at_the_limit(sizes):
+    zs_isolo_1.draw(zs_isolo_1.Sizes(**sizes))
 
-    def nudged(name):
-        return space if name == "Gat.b" else original(name)
 
-    monkeypatch.setattr(zs_isolo_1, "rule", nudged)
-    if fits:
-        zs_isolo_1.draw()
-    else:
-        with pytest.raises(ValueError, match="A_N pad too close to the A gate"):
-            zs_isolo_1.draw()
+# the capacitor to VDD sits on top of the one to VSS, and its drains keep M1.b from the VDD rail
+@pytest.mark.parametrize("sizes", [{"cap_vdd_w": 0.98}, {"cap_vss_l": 1.105}])
+def test_isolo_capacitors_past_the_limit(sizes):
+    with pytest.raises(ValueError, match="capacitor to VDD too close to the VDD rail"):
+        zs_isolo_1.draw(zs_isolo_1.Sizes(**sizes))

@@ -1,10 +1,10 @@
 import math
 from dataclasses import dataclass
 
-from ..devices import Stack, contact_row, end_region, gate_length, landing, poly_contact, single_gate
+from ..devices import Stack, contact_row, end_region, gate_length, landing, long_gate_nmos, poly_contact, single_gate
 from ..geometry import Box, Canvas, check_spacing, snap, snap_up
 from ..rules import rule
-from ..template import BAND, BAND_OVERHANG, HEIGHT, NEIGHBOUR_OVERHANG, PSD_BANDS, PSD_OVERHANG, ROW_HEIGHT, SITE_WIDTH, TAP_HALF, Template, tgo_bottom
+from ..template import BAND, BAND_OVERHANG, HEIGHT, NEIGHBOUR_OVERHANG, PSD_BANDS, PSD_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TAP_HALF, Template, hv_activ_bottom, tgo_bottom
 from .zs_lsup_1 import metal_right
 
 # a kit cell on the left may have N+ Activ Act.b/2 from its edge
@@ -20,6 +20,11 @@ class Sizes:
     isoh_p: float = 0.30
     isoh_n: float = 0.30
     clamp: float = 0.30
+    # hv nmos capacitors on ISO: one to VDD, inverted while ISO is low, one to VSS, inverted while ISO is high
+    cap_vdd_w: float = 0.80
+    cap_vdd_l: float = 1.70
+    cap_vss_w: float = 2.00
+    cap_vss_l: float = 1.00
 
 
 def draw(sizes=None, name="zs_isolo_1"):
@@ -34,24 +39,25 @@ def draw(sizes=None, name="zs_isolo_1"):
     m2_half = rule("M2.a") / 2
     end = end_region()
 
-    # lv NOR and A inverter in the lower row, gates A | A_N | ISO shared by both stacks
-    # pmos A_N | A | VDD | A_N | XP | ISO | X, nmos A_N | A | VSS | A_N | X | ISO | VSS
+    # lv NOR and A inverter in the lower row, gates A | ISO | A_N shared by both stacks
+    # pmos A_N | A | VDD | ISO | XP | A_N | X, nmos A_N | A | VSS | ISO | X | A_N | VSS
+    # MP3 sits next to VDD, because XP between MP2 and an MP3 turned off would float above VDD on MP2's charge
     lv_left = snap_up(max(rule("Act.b") / 2, rule("pSD.c") - PSD_OVERHANG))
     n_bottom = snap_up(PSD_BANDS[0][1] + rule("pSD.j"))
-    nmos = Stack("lv_nmos", (lv_left, n_bottom), sizes.lv_n, ["A", "A_N", "ISO"]).place(canvas)
+    nmos = Stack("lv_nmos", (lv_left, n_bottom), sizes.lv_n, ["A", "ISO", "A_N"]).place(canvas)
     ntap_bottom = ROW_HEIGHT - TAP_HALF
     p_top = snap(min(ntap_bottom - rule("Gat.d") - rule("Gat.c"), PSD_BANDS[1][1] - rule("pSD.i")))
     p_bottom = snap(p_top - sizes.lv_p)
     if p_bottom < BAND[0] + rule("NW.c") - 1e-9:
         raise ValueError(f"lv pmos of {sizes.lv_p} um does not fit between the band edge and the VDD tap")
-    pmos = Stack("lv_pmos", (lv_left, p_bottom), sizes.lv_p, ["A", "A_N", "ISO"]).place(canvas)
+    pmos = Stack("lv_pmos", (lv_left, p_bottom), sizes.lv_p, ["A", "ISO", "A_N"]).place(canvas)
     n_an, n_vss_left, n_x, n_vss_right = nmos.regions
     p_an, p_vdd, _, p_x = pmos.regions
     for n_gate, p_gate in zip(nmos.gate_boxes, pmos.gate_boxes):
         canvas.rect("GatPoly", n_gate.x0, n_gate.y1 - 0.01, n_gate.x1, p_gate.y0 + 0.01)
-    gate_a, gate_an, gate_iso = pmos.gate_boxes
+    gate_a, gate_iso, gate_an = pmos.gate_boxes
 
-    # VDD ntap under the rail, clear of the ISO line that rises to the upper row
+    # VDD ntap under the rail, clear of the ISO column that rises to the upper row
     ntap_right = snap(gate_iso.x0 - rule("Gat.d"))
     canvas.rect("Activ", 0, ntap_bottom, ntap_right, ROW_HEIGHT + TAP_HALF)
     contact_row(canvas, ROW_HEIGHT, 0, ntap_right, True)
@@ -61,19 +67,21 @@ def draw(sizes=None, name="zs_isolo_1"):
     for region in (n_vss_left, n_vss_right):
         canvas.rect("Metal1", region.x0, 0, region.x1, region.y1)
 
-    # channel between the stacks: A pin left of its gate, A_N pad left of its gate, X line
+    # channel between the stacks: X line low, A pin left of its gate, A_N pad on its gate above the X line
     channel_y = snap((n_x.y1 + p_x.y0) / 2)
     x_line = (snap(n_x.y1 + m1_space), snap(n_x.y1 + m1_space + 2 * landing_half))
     a_x = snap(gate_a.x1 - pad_half)
-    an_x = snap(n_x.x0 - m1_space - landing_half)
-    if an_x - pad_half < gate_a.x1 + rule("Gat.b") - 1e-9:
-        raise ValueError("A_N pad too close to the A gate")
+    an_x = snap(gate_an.cx)
+    an_y = snap_up(x_line[1] + m1_space + pin_height / 2)
     if a_x - landing_half < m1_space / 2 - 1e-9:
         raise ValueError("A pin too close to the left edge")
+    if an_y + pad_half + rule("Gat.d") > pmos.activ.y0 + 1e-9:
+        raise ValueError("A_N pad too close to the lv pmos")
     poly_contact(canvas, a_x, channel_y)
     canvas.pin("Metal1", "A", Box(a_x - landing_half, channel_y - pin_height / 2, a_x + landing_half, channel_y + pin_height / 2))
-    poly_contact(canvas, an_x, channel_y)
-    canvas.rect("Metal1", an_x - landing_half, channel_y - pin_height / 2, an_x + landing_half, channel_y + pin_height / 2)
+    poly_contact(canvas, an_x, an_y)
+    an_pad = canvas.rect("Metal1", an_x - landing_half, an_y - pin_height / 2, an_x + landing_half, an_y + pin_height / 2)
+    check_spacing([an_pad], [p_x], m1_space, "A_N pad and the X drain of the pmos")
 
     # A_N: both drains and the pad joined on Metal2, because the channel has no room for it on Metal1
     n_via_y, p_via_y = n_an.cy, p_an.cy
@@ -81,7 +89,7 @@ def draw(sizes=None, name="zs_isolo_1"):
         canvas.rect("Metal1", region.cx - landing_half, region.cy - pin_height / 2, region.cx + landing_half, region.cy + pin_height / 2)
     landing(canvas, n_an.cx, n_via_y)
     landing(canvas, p_an.cx, p_via_y)
-    landing(canvas, an_x, channel_y)
+    landing(canvas, an_x, an_y)
     canvas.rect("Metal2", n_an.cx - m2_half, n_via_y - m2_half, an_x + m2_half, n_via_y + m2_half)
     canvas.rect("Metal2", an_x - m2_half, n_via_y - m2_half, an_x + m2_half, p_via_y + m2_half)
     canvas.rect("Metal2", p_an.cx - m2_half, p_via_y - m2_half, an_x + m2_half, p_via_y + m2_half)
@@ -151,14 +159,24 @@ def draw(sizes=None, name="zs_isolo_1"):
     canvas.rect("Metal1", mn5_vss.x0, 0, mn5_vss.x1, mn5_vss.y1)
 
     # X: nmos drain, pmos drain and the clamp on one line, which is the pin
+    # the pmos drain comes down right of the stack, clear of the A_N pad
     canvas.rect("Metal1", n_x.x0, n_x.y0, n_x.x1, x_line[1])
-    canvas.rect("Metal1", p_x.x0, x_line[0], p_x.x1, p_x.y1)
+    x_drop = snap(max(p_x.x1, an_pad.x1) + m1_space + strip)
+    canvas.rect("Metal1", p_x.x0, p_x.y0, x_drop + strip, p_x.y0 + rule("M1.a"))
+    canvas.rect("Metal1", x_drop - strip, x_line[0], x_drop + strip, p_x.y0 + rule("M1.a"))
+    if x_drop + strip + m1_space > mn5_x.x0 + 1e-9:
+        raise ValueError("X drop of the pmos runs into the clamp")
     canvas.pin("Metal1", "X", Box(n_x.x0, x_line[0], mn5_x.x1, x_line[1]))
 
     # ISO and ISOH pads below the gate line, Gat.b1 from it
     pad_y = snap(line_y - rule("Gat.b1") - pad_half)
-    canvas.rect("GatPoly", gate_iso.x0, gate_iso.y1 - 0.01, gate_iso.x1, pad_y)
-    _, iso_metal = poly_contact(canvas, gate_iso.cx, pad_y)
+    # the ISO column jogs right over the end of the A_N column, to keep its pad clear of MP0
+    jog = (snap_up(gate_an.y1 + rule("Gat.b")), snap_up(gate_an.y1 + rule("Gat.b") + rule("Gat.a")))
+    iso_x = snap(gate_an.cx)
+    canvas.rect("GatPoly", gate_iso.x0, gate_iso.y1 - 0.01, gate_iso.x1, jog[1])
+    canvas.rect("GatPoly", gate_iso.x0, jog[0], gate_an.x1, jog[1])
+    canvas.rect("GatPoly", gate_an.x0, jog[0], gate_an.x1, pad_y)
+    _, iso_metal = poly_contact(canvas, iso_x, pad_y)
     canvas.rect("GatPoly", mn5_gate.x0, mn5_gate.y1 - 0.01, mn5_gate.x1, pad_y)
     _, isoh_metal = poly_contact(canvas, mn5_gate.cx, pad_y, vertical=False)
 
@@ -166,18 +184,55 @@ def draw(sizes=None, name="zs_isolo_1"):
     canvas.rect("Metal1", mp0_vdd.x0, ROW_HEIGHT, mp0_vdd.x1, mp0_vdd.y1)
 
     # ISO: MP0's drain over the gate line, down past the pad to MN0's drain
-    iso_x = snap(max(iso_metal.x1, mp0.gate_boxes[0].x1) + m1_space + strip)
-    if iso_x + strip + m1_space > mn0_iso.x0 + 1e-9:
+    strip_x = snap(max(iso_metal.x1, mp0.gate_boxes[0].x1) + m1_space + strip)
+    if strip_x + strip + m1_space > mn0_iso.x0 + 1e-9:
         raise ValueError("ISO strip does not fit between MP0 and MN0")
-    canvas.rect("Metal1", mp0_iso.x0, mp0_iso.y0, iso_x + strip, mp0_iso.y1)
-    canvas.rect("Metal1", iso_x - strip, iso_metal.y0, iso_x + strip, mp0_iso.y1)
-    canvas.rect("Metal1", iso_metal.x0, iso_metal.y0, iso_x + strip, iso_metal.y1)
-    canvas.rect("Metal1", iso_x - strip, mn0_iso.y0, mn0_iso.x1, mn0_iso.y1)
+    canvas.rect("Metal1", mp0_iso.x0, mp0_iso.y0, strip_x + strip, mp0_iso.y1)
+    canvas.rect("Metal1", strip_x - strip, iso_metal.y0, strip_x + strip, mp0_iso.y1)
+    canvas.rect("Metal1", iso_metal.x0, iso_metal.y0, strip_x + strip, iso_metal.y1)
+    canvas.rect("Metal1", strip_x - strip, mn0_iso.y0, mn0_iso.x1, mn0_iso.y1)
 
     # ISOH: MP4's drain to MN4's and down to the clamp's pad
     canvas.rect("Metal1", mp4_isoh.x0, mp4_isoh.y0, mn4_isoh.x1, mp4_isoh.y1)
     canvas.rect("Metal1", isoh_metal.x0, isoh_metal.y0, mp4_isoh.x0 + rule("M1.a"), isoh_metal.y1)
     canvas.rect("Metal1", mp4_isoh.x0, isoh_metal.y0, mp4_isoh.x0 + rule("M1.a"), mp4_isoh.y1)
+
+    # capacitors on ISO right of the clamp, fed by a GatPoly column from an ISO pad above the VDD rail
+    # without them each 3 V edge of ISO_N, coupled through MP0 and MN0, moves ISO 0.2 V past a rail
+    cap_x = snap_up(max(mn5_gate.x1 + rule("Gat.b1"), mn5_activ.x1 + rule("Gat.d")) + pad_half)
+    # the feed runs beside the VDD rail for more than 1 um, so it keeps M1.e from it
+    cap_pad_y = snap_up(ROW_HEIGHT + RAIL_HALF + rule("M1.e") + half_cut + rule("M1.c1"))
+    if cap_pad_y + half_cut + rule("M1.c1") + m1_space > isoh_metal.y0 + 1e-9:
+        raise ValueError("ISO pad of the capacitors too close to the ISOH line")
+    _, feed = poly_contact(canvas, cap_x, cap_pad_y)
+    canvas.rect("Metal1", strip_x - strip, feed.y0, strip_x + strip, iso_metal.y0)
+    canvas.rect("Metal1", strip_x - strip, feed.y0, feed.x1, feed.y1)
+
+    vss_low, vss_high, vss_gate = long_gate_nmos(canvas, (snap(cap_x + pad_half + rule("Gat.c")), hv_activ_bottom()),
+                                                 sizes.cap_vss_w, sizes.cap_vss_l)
+    vss_activ = Box(vss_gate.x0 + rule("Gat.c"), hv_activ_bottom(), vss_gate.x1 - rule("Gat.c"),
+                    snap(hv_activ_bottom() + 2 * end + sizes.cap_vss_l))
+    vdd_bottom = snap_up(vss_activ.y1 + rule("Gat.d") + rule("Gat.c"))
+    vdd_left = snap_up(cap_x + pad_half + rule("Gat.d"))
+    vdd_activ, vdd_iso_left, vdd_gate, vdd_iso_right = single_gate(canvas, vdd_left, vdd_bottom, sizes.cap_vdd_w, sizes.cap_vdd_l)
+    if vdd_activ.y1 + rule("NW.d1") > well_bottom + 1e-9:
+        raise ValueError("capacitor to VDD too close to the VDDH NWell")
+    if max(vdd_iso_left.y1, vdd_iso_right.y1) + m1_space > ROW_HEIGHT - RAIL_HALF + 1e-9:
+        raise ValueError("capacitor to VDD too close to the VDD rail")
+
+    # ISO column down to the capacitor to VSS, with a pad for the drains of the capacitor to VDD
+    canvas.rect("GatPoly", cap_x - pad_half, vss_gate.y0, cap_x + pad_half, cap_pad_y)
+    canvas.rect("GatPoly", cap_x, vss_gate.y0, vss_gate.x0 + 0.01, vss_gate.y1)
+    _, side = poly_contact(canvas, cap_x, snap(vdd_iso_left.y0 + rule("Cnt.a") / 2), vertical=False)
+    canvas.rect("Metal1", side.x0, vdd_iso_left.y0, vdd_iso_right.x1, vdd_iso_left.y0 + rule("M1.a"))
+
+    # gate of the capacitor to VDD up to a contact under the rail, drains of the capacitor to VSS down to VSS
+    canvas.rect("GatPoly", vdd_gate.x0, vdd_gate.y1 - 0.01, vdd_gate.x1, ROW_HEIGHT + pad_half)
+    poly_contact(canvas, vdd_gate.cx, ROW_HEIGHT, vertical=False)
+    vss_strip = snap(max(vss_activ.x1, vss_high.x1) + m1_space + strip)
+    canvas.rect("Metal1", vss_low.x0, 0, vss_low.x1, vss_low.y1)
+    canvas.rect("Metal1", vss_high.x0, vss_high.y0, vss_strip + strip, vss_high.y1)
+    canvas.rect("Metal1", vss_strip - strip, 0, vss_strip + strip, vss_high.y1)
 
     # VSS of MN0 and MN4 up to the rail
     for region in (mn0_vss, mn4_vss):
@@ -208,7 +263,7 @@ def draw(sizes=None, name="zs_isolo_1"):
                     device.activ.x1 + rule("pSD.i1"), device.activ.y1 + rule("pSD.c"))
 
     sites = math.ceil(max(nwell_right + rule("NW.b1") + NEIGHBOUR_OVERHANG,
-                          mn4.activ.x1 + NEIGHBOUR_OVERHANG + rule("NW.d1"),
+                          max(mn4.activ.x1, vss_activ.x1, vdd_activ.x1) + NEIGHBOUR_OVERHANG + rule("NW.d1"),
                           metal_right(canvas) + m1_space / 2) / SITE_WIDTH - 1e-9)
     frame = Template(sites, None, None, (nwell_left, nwell_right), mn4.activ.x1, (well_bottom, nwell_top), tgo_notch=notch)
     frame.draw(canvas)
