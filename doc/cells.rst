@@ -646,6 +646,8 @@ zs_isolo_1 is the isolation cell of the 1.2 V side, X = A & ISO_N, with A and X 
 
 ISO_N never reaches an lv gate. It drives an hv-gate inverter on VDD (MP0, MN0), whose output ISO is a VDD-level copy of the isolation request, and an hv inverter on VDDH (MP4, MN4), whose output ISOH drives the hv clamp MN5 on X. The lv logic is a NOR of A_N and ISO (MP2, MP3, MN2, MN3) after an lv inverter of A (MP1, MN1). While VDD is on, the NOR alone gives X = A & ISO_N and the clamp only adds its pull-down to a low X. While VDD is at 0 V, ISO is at 0 V and the NOR drives nothing, but ISOH follows VDDH and MN5 holds X at VSS. MP4 sits in an hv NWell on VDDH, so the cell has a real VDDH port, and ISO_N's Liberty level is VDDH.
 
+ISO is held only by MP0 and MN0, which are weak at VDD, and each 3 V edge of ISO_N couples into it through their gate overlap and channel charge. Without help ISO dips 0.24 V below VSS when ISO_N falls and rises 0.14 V above VDD when ISO_N rises, for about 0.3 ns, and the lv gates of MP3 and MN3 would carry that. Two hv nmos capacitors hold ISO: MC1, with its gate on VDD and its channel on ISO, is inverted while ISO is low, and MC2, with its gate on ISO and its channel on VSS, is inverted while ISO is high. Both are thick-oxide devices, so the coupling puts no stress on them. MP3 sits next to VDD in the NOR's pull-up, so that XP never floats between an MP3 turned off and MP2, whose channel charge would lift it 0.2 V above VDD when A falls during isolation.
+
 A must be a VDD-level signal and ISO_N a VDDH-level one. A VDD-level signal on ISO_N leaves MP4 partly on and ISOH at the ratio of MP4 against MN4.
 
 Ports
@@ -716,6 +718,18 @@ Every device has m=1 and one finger.
      - 0.3
      - 0.45
      - hv-gate inverter on VDD
+   * - MC1
+     - sg13_hv_nmos
+     - ISO, VDD, ISO
+     - 0.8
+     - 1.7
+     - capacitor on ISO while it is low
+   * - MC2
+     - sg13_hv_nmos
+     - VSS, ISO, VSS
+     - 2.0
+     - 1.0
+     - capacitor on ISO while it is high
    * - MP1
      - sg13_lv_pmos
      - A_N, A, VDD
@@ -728,18 +742,18 @@ Every device has m=1 and one finger.
      - 0.5
      - 0.13
      - inverter of A
-   * - MP2
-     - sg13_lv_pmos
-     - XP, A_N, VDD
-     - 1.0
-     - 0.13
-     - NOR pull-up
    * - MP3
      - sg13_lv_pmos
-     - X, ISO, XP
+     - XP, ISO, VDD
      - 1.0
      - 0.13
      - NOR pull-up, cut off while isolating
+   * - MP2
+     - sg13_lv_pmos
+     - X, A_N, XP
+     - 1.0
+     - 0.13
+     - NOR pull-up
    * - MN2
      - sg13_lv_nmos
      - X, A_N, VSS
@@ -771,21 +785,21 @@ Every device has m=1 and one finger.
      - 0.45
      - clamp of X while VDD is off
 
-The lv devices share one Activ for the pmos and one for the nmos, so MP1 has the 1.0 um of the NOR pmos and MN1 the 0.5 um of the NOR nmos. MN5 is the narrowest contacted hv nmos and holds X at 7.2 mV with 1 uA forced into it at ss (Results).
+The lv devices share one Activ for the pmos and one for the nmos, so MP1 has the 1.0 um of the NOR pmos and MN1 the 0.5 um of the NOR nmos.
 
 Layout
 ~~~~~~
 
-The lv devices sit at the left edge of the lower row, the pmos in the kit's band and the nmos below it, on three gate columns (A, A_N, ISO) that both stacks share. The A pin is a pad left of the A gate between the stacks, and X is a Metal1 line between the stacks from the NOR's drains to the clamp MN5, right of the lv column. A_N joins the two drains at the left edge to its gate pad on a short Metal2 loop, because the channel between the stacks holds the A pin, the A_N pad and the X line and leaves no room for it on Metal1. The ISO gate column rises under the VDD rail into the upper row and ends on a pad below the ISO_N line.
+The lv devices sit at the left edge of the lower row, the pmos in the kit's band and the nmos below it, on three gate columns (A, ISO, A_N) that both stacks share. Between the stacks, the A pin is a pad left of the A gate, X is a Metal1 line from the NOR's drains to the clamp MN5, and the A_N pad sits on the A_N column above that line. The pmos drain of X comes down to the line right of the stack, clear of the A_N pad. A_N joins the two drains at the left edge to its pad on a short Metal2 loop, because the channel leaves no room for it on Metal1. The ISO column rises under the VDD rail, jogs right over the end of the A_N column and ends on a pad below the ISO_N line.
 
-The upper row holds the four devices of ISO_N on one horizontal GatPoly line: MP0 in a part of the VDD band that rises above the kit's band height inside the cell (0.31 um in from the edge, so that a mirrored copy of the cell keeps NW.b), MN0 in the left gap, MP4 in the VDDH NWell above its ntap1 and MN4 in the right gap. ISOH runs in Metal1 from the drains of MP4 and MN4 to a pad on MN5's gate column, which rises from the lower row. The ISO_N pin is a pad on the gate line between MN0 and that column. ThickGateOx covers the upper row from 0.43 um in from each edge and, below the VDD rail, only the part right of the lv column.
+The upper row holds the four devices of ISO_N on one horizontal GatPoly line: MP0 in a part of the VDD band that rises above the kit's band height inside the cell (0.31 um in from the edge, so that a mirrored copy of the cell keeps NW.b), MN0 in the left gap, MP4 in the VDDH NWell above its ntap1 and MN4 in the right gap. ISOH runs in Metal1 from the drains of MP4 and MN4 to a pad on MN5's gate column, which rises from the lower row. The ISO_N pin is a pad on the gate line between MN0 and that column. ISO runs in Metal1 from MP0 and MN0 to the ISO column's pad and, beside the VDD rail, to a second pad right of MN5's column, whose GatPoly column runs down into the empty part of the lower row to the two capacitors. MC2 lies at the bottom with a horizontal gate, MC1 above it with a vertical gate whose top reaches a contact under the VDD rail. ThickGateOx covers the upper row from 0.43 um in from each edge and, below the VDD rail, only the part right of the lv column.
 
-The cell is 16 sites, one more than the narrowest cell with all three columns (15 sites, 54.4 um2). The VDDH NWell covers only the upper row, from y = 4.23 um, and must keep NW.b1 both from the rising part of the VDD band around MP0 (to x = 1.85 um) and, diagonally, from the corner of the lv pmos band at (2.25, 3.61) um. The diagonal sets its left edge at 3.94 um, and NW.c1 round MP4 plus NW.b1 and 0.30 um to the right neighbour's band give 7.62 um. 15 sites would need the lv pmos band to end about 0.45 um further left or lower, or the ntap1 of the VDDH NWell beside MP4 instead of above it.
+The cell is 16 sites, one more than the narrowest cell with all three columns (15 sites, 54.4 um2). The VDDH NWell covers only the upper row, from y = 4.23 um, and must keep NW.b1 both from the rising part of the VDD band around MP0 (to x = 1.85 um) and, diagonally, from the corner of the lv pmos band at (2.25, 3.61) um. The diagonal sets its left edge at 3.94 um, and NW.c1 round MP4 plus NW.b1 and 0.30 um to the right neighbour's band give 7.62 um. 15 sites would need the lv pmos band to end about 0.45 um further left or lower, or the ntap1 of the VDDH NWell beside MP4 instead of above it. The capacitors use the part of the lower row that the gaps leave empty and cost no width.
 
 Sizing
 ~~~~~~
 
-The sizes were studied on the schematic with ``python -m zarva_lift.char.sizing --study isolo`` at ss and tt, with 100 ps input transitions and 10 fF. The study's preferred set differs from the drawn one in MP0 (0.45 um, so that X falls within 1.7 times the slower A-to-X edge once ISO_N falls), in the NOR (1.12 um pmos and 0.74 um MN2, the proportions of the kit's sg13g2_nor2_1) and in MP1 and MN1 (0.5 and 0.3 um). The drawn cell keeps its first sizes, because the circuit must change for the reason below before sizes are frozen.
+``python -m zarva_lift.char.sizing --study isolo`` compares the drawn sizes at ss and tt on the schematic (100 ps input transitions, 10 fF) with the first sizes without capacitors and with single changes.
 
 .. list-table:: Schematic figures at ss (1.08 V, 3.0 V, 125 C)
    :header-rows: 1
@@ -797,20 +811,34 @@ The sizes were studied on the schematic with ``python -m zarva_lift.char.sizing 
      - ISO_N rise to X rise (ps)
      - energy per 20 ns, VDD (fJ)
      - mean leakage, VDD (nA)
-   * - starting set (MP0 0.3, NOR 1.0 and 0.5, MP1 0.5, MN1 0.3)
-     - 260
-     - 196
-     - 461
+   * - drawn
      - 222
-     - 21.1
+     - 164
+     - 351
+     - 348
+     - 20.3
+     - 0.55
+   * - without MC1 and MC2, MP1 0.5 um, MN1 0.3 um, MP3 next to X
+     - 235
+     - 188
+     - 363
+     - 240
+     - 19.5
      - 0.43
-   * - preferred set
-     - 261
-     - 179
-     - 435
-     - 215
-     - 22.8
-     - 0.48
+   * - MN5 0.45 um
+     - 223
+     - 164
+     - 247
+     - 353
+     - 20.4
+     - 0.55
+   * - NOR 1.12 um and MN2 0.74 um (sg13g2_nor2_1)
+     - 219
+     - 145
+     - 449
+     - 338
+     - 21.7
+     - 0.60
    * - sg13g2_and2_1, schematic
      - 179
      - 158
@@ -819,17 +847,9 @@ The sizes were studied on the schematic with ``python -m zarva_lift.char.sizing 
      - 21.5
      - 0.58
 
-While ISO_N falls with A high, MN5 turns on through the VDDH inverter before MP0 has pulled ISO up, so MN5 fights MP2 and MP3 for 0.3 to 0.5 ns and X falls slowly until ISO rises.
+The NOR keeps 1.0 um pmos and 0.5 um nmos. The kit's nor2_1 proportions would gain 19 ps on the fall but make the ISO_N fall 98 ps slower, because MN5 must then fight wider pull-ups until ISO rises. MP0 stays at 0.3 um: 0.45 um gains 4 ps on the ISO_N fall and couples more charge into ISO. MN5 stays at the narrowest contacted width, because it holds the clamp rows with margin (7.2 mV at ss with 1 uA) and a wider one would need room in the left gap. Against the first sizes the release of isolation is 108 ps slower (348 against 240 ps at ss), mostly because MN0 must now discharge the capacitors, and this only delays the first edge of X after a wake-up. They are sized so that the lv-voltage row holds at both corners (1.047 times VDD at ss, Results), and they fill the free part of the lower row.
 
-Voltage across the lv devices
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The lv-voltage bench (Results) finds up to 1.20 times VDD across MP3 at ss and 1.19 times at tt, against 1.10 times allowed, so the cell is not released and stays on the pending list as cell:zs_isolo_1. ISO_N itself never reaches an lv gate. Two effects of the layout as drawn exceed the bound:
-
-* ISO is held only by MP0 and MN0, which are weak at VDD, and each ISO_N edge of 3 V couples into it through their gate overlap and channel charge. ISO dips 0.24 V below VSS when ISO_N falls and rises 0.14 V above VDD when ISO_N rises, for about 0.3 ns, and MP3 and MN3 carry that on their gates. The dip stays near 0.25 V with a 1 ns ISO_N edge and 0.16 V with a 2 ns edge.
-* XP floats between MP2 and MP3 while the cell isolates with A low, and MP2's channel charge lifts it 0.2 V above VDD when A falls, so MP3 holds 1.28 V from drain to source until A rises again.
-
-Schematic runs at ss with 100 ps ISO_N edges bound the fixes. They were made with decks that are not part of the project, and the fix is not chosen yet. MP3 nearest VDD (XP between MP3 and MP2) removes the second effect. The first needs more capacitance on ISO, an lv pmos gate of 0.5 to 1 um2 (ISO within 0.10 to 0.06 V of the rails), or a second hv-gate inverter on VDD that takes ISO and drives an lv NAND and inverter (its output within 0.09 V of the rails with a NAND of 1.12 and 0.74 um, 0.06 V with one twice as wide), or MP3 and MN3 as hv devices, which moves about 0.1 V of coupling onto XP instead. Each of these costs area in the lv column or a second hv pmos in the VDD band.
+While ISO_N falls with A high, MN5 turns on through the VDDH inverter before MP0 has pulled ISO up, so MN5 fights MP3 and MP2 until ISO rises and X falls slowly for about 0.3 ns.
 
 zs_hvisolo_1
 ------------

@@ -163,7 +163,7 @@ The rows are numbered as in the second round of the review of the architecture, 
      - Its lv NOR took ISO buffered on VDDH, so in core off an lv nmos had 3.3 V from gate to source.
      - breaks a requirement
      - ISO_N enters an hv-gate inverter on VDD, and the lv-voltage bench covers every cell and mode.
-     - benches/lv_stress.sp with the rows lsup_lv_stress and lsupen_lv_stress, met, and tests/test_stress.py, which reads 2.78 times VDD from a stand-in wired as the first sketch. zs_isolo_1 as drawn keeps ISO_N off lv gates but exceeds the bound by coupling onto ISO (Cells, zs_isolo_1), so it has no row and stays pending as cell:zs_isolo_1. The level check of both directions is step 5.
+     - benches/lv_stress.sp with the rows lsup_lv_stress, lsupen_lv_stress and isolo_lv_stress, met, and the planted fault isolo_iso_n_on_lv_gate, which that row catches at 2.79 times VDD. The first layout of zs_isolo_1 kept ISO_N off lv gates but coupled ISO 0.24 V past a rail, and the capacitors on ISO were added for it (Cells, zs_isolo_1). The level check of both directions is step 5.
    * - A23
      - A power-up fix by coupling depends on the ramp
      - Coupled charge holds NB through a 10 us ramp and leaks away in a 1 ms ramp.

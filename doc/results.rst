@@ -95,27 +95,27 @@ The kit has no isolation cell, so both cells are set beside sg13g2_and2_1, the A
      - 47.17
      - 9.07
    * - A to X rise at ss (ps)
-     - 236.8
+     - 223.6
      - 334.4
      - 171.7
    * - A to X fall at ss (ps)
-     - 167.3
+     - 164.3
      - 379.7
      - 151.5
    * - A to X rise at tt (ps)
-     - 161.3
+     - 152.6
      - 218.0
      - 119.8
    * - A to X fall at tt (ps)
-     - 113.8
+     - 112.3
      - 254.3
      - 107.6
    * - energy per cycle at tt (fJ)
-     - 26.18 from VDD
+     - 25.42 from VDD
      - 170.1 from VDDH
      - 25.80 from VDD
    * - energy per cycle at ss (fJ)
-     - 21.19 from VDD
+     - 20.57 from VDD
      - 139.1 from VDDH
      - 20.99 from VDD
    * - mean leakage at tt (nA)
@@ -133,7 +133,7 @@ The kit has no isolation cell, so both cells are set beside sg13g2_and2_1, the A
 
 The figures of the zs cells come from ``signoff sim signoff/zarva.toml isolo_delay --corner ss`` and ``--corner tt`` (benches/isolo_delay.sp), the same for hvisolo_delay (benches/hvisolo_delay.sp) and, for the clamp, ``signoff sim signoff/zarva.toml clamp`` (benches/clamp.sp, rows isolo_clamp_vdd_off, isolo_clamp_vdd_on and hvisolo_clamp_vdd_off). The figures of sg13g2_and2_1 come from ``signoff sim signoff/kit_and2.toml and2_delay --corner ss`` and ``--corner tt`` (benches/and2_delay.sp), and its area from ``signoff run signoff/kit_and2.toml --only lvs``. signoff/kit_and2.toml only names the kit's standard-cell GDS and CDL for this comparison and is not a sign-off configuration. The areas of the zs cells are signoff's figures CELL.area_um2. With VDD on, ISO_N low and A high, zs_isolo_1 holds X at 1.75 mV at ss with 1 uA forced in.
 
-The 10 fF load alone takes 10 fF x V x V per cycle from the supply of the output, 11.7 fJ at ss and 14.4 fJ at tt from VDD and 90 fJ at ss and 109 fJ at tt from VDDH. The energy figure of the delay benches is checked against that calculation on stand-in cells in tests/test_benches.py. zs_isolo_1 draws as much per cycle as sg13g2_and2_1 and leaks as much, but is 65 ps slower on the rise at ss because A passes an inverter and a NOR with two pmos in series. zs_hvisolo_1's drawn sizes are the starting ones (Cells, zs_hvisolo_1, Devices).
+The 10 fF load alone takes 10 fF x V x V per cycle from the supply of the output, 11.7 fJ at ss and 14.4 fJ at tt from VDD and 90 fJ at ss and 109 fJ at tt from VDDH. The energy figure of the delay benches is checked against that calculation on stand-in cells in tests/test_benches.py. zs_isolo_1 draws as much per cycle as sg13g2_and2_1 and leaks as much, but is 52 ps slower on the rise at ss because A passes an inverter and a NOR with two pmos in series. zs_hvisolo_1's drawn sizes are the starting ones (Cells, zs_hvisolo_1, Devices).
 
 Voltage across lv devices
 -------------------------
@@ -179,21 +179,21 @@ benches/lv_stress.sp takes every cell of the library through the four power mode
      - 1.019
      - lsupen_lv_stress, met
    * - zs_isolo_1, ss
-     - 31.6
-     - 1298
-     - 1282
-     - 1116
-     - 1.202
-     - no row, cell pending
+     - 91.5
+     - 1130
+     - 1110
+     - 1110
+     - 1.047
+     - isolo_lv_stress, met
    * - zs_isolo_1, tt
-     - 53.5
-     - 1426
-     - 1426
-     - 1229
-     - 1.189
-     - no row, cell pending
+     - 127
+     - 1245
+     - 1226
+     - 1226
+     - 1.038
+     - isolo_lv_stress, met
 
-The figures are from ``signoff sim signoff/zarva.toml lv_stress --corner ss`` and ``--corner tt``. zs_hvisolo_1 has no lv device and prints no figure. The excess over 1.00 of the shifters is the overshoot of A_N on 100 ps edges of A. zs_isolo_1 exceeds the bound through coupling onto ISO and XP (Cells, zs_isolo_1, Voltage across the lv devices), so it has no row yet and stays pending. The planted fault of the plan's first zs_isolo_1, ISO_N wired straight to the lv NOR, is not part of the faults check yet, because it fails a row that zs_isolo_1 cannot pass as drawn. tests/test_stress.py runs the deck with a stand-in isolation cell wired that way and reads a ratio of VDDH over VDD, 2.78 at ss.
+The figures are from ``signoff sim signoff/zarva.toml lv_stress --corner ss`` and ``--corner tt``. zs_hvisolo_1 has no lv device and prints no figure. The excess over 1.00 is the overshoot of lv-driven nodes on 100 ps edges, A_N in the shifters and the NOR's nodes in zs_isolo_1. The first layout of zs_isolo_1, without the capacitors on ISO and with MP3 next to X, gave 1.202 at ss and 1.189 at tt from the same bench (Cells, zs_isolo_1). The faults check plants the wiring of the plan's first zs_isolo_1, ISO_N straight on the lv gates of the NOR (tests/faults/isolo_iso_n_on_lv_gate.patch), and the row isolo_lv_stress catches it at 2.79 times VDD. tests/test_stress.py also runs the deck with a stand-in isolation cell wired that way and reads VDDH over VDD, 2.78 at ss.
 
 Power modes
 -----------
@@ -261,7 +261,7 @@ The first zs_lsup_1, with its pmos-only keeper, settled with X near 1.1 V and dr
 Sign-off state
 --------------
 
-``signoff run signoff/zarva.toml`` ends in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for zs_lsup_1, zs_lsupen_1, zs_isolo_1 and zs_hvisolo_1. zs_isolo_1 stays on the pending list because of its lv-voltage figure. The abutment check places the four cells beside sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_fill_1, sg13g2_slgcp_1 and sg13g2_dlhq_1. routed, liberty, arcs and the spec rows of cells that are not drawn yet stay open on the pending list. The faults check plants four faults: hv_pulldown_contact (the contacts of the source shared by MN2 and MN1 removed) and lsupen_pins_swapped (the A and EN pin labels swapped) are caught by lvs, rule_nudged_table by ``zarva-lift rules check``, and rule_nudged_layout (Gat.a3 set to 0.445 um) by drc.
+``signoff run signoff/zarva.toml`` ends in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for zs_lsup_1, zs_lsupen_1, zs_isolo_1 and zs_hvisolo_1. The abutment check places the four cells beside sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_fill_1, sg13g2_slgcp_1 and sg13g2_dlhq_1. routed, liberty, arcs and the spec rows of cells that are not drawn yet stay open on the pending list. The faults check plants five faults: hv_pulldown_contact (the contacts of the source shared by MN2 and MN1 removed) and lsupen_pins_swapped (the A and EN pin labels swapped) are caught by lvs, rule_nudged_table by ``zarva-lift rules check``, rule_nudged_layout (Gat.a3 set to 0.445 um) by drc, and isolo_iso_n_on_lv_gate by the row isolo_lv_stress.
 
 CI time
 -------

@@ -331,6 +331,8 @@ def number(value, digits=0):
 
 
 def size_text(size):
+    if size is None:
+        return "left out"
     text = f"{size[0]:5.2f} x{size[1]}"
     return text + (f" L{size[2]}" if len(size) > 2 else "")
 
@@ -461,17 +463,18 @@ def study_power():
 
 # the isolation cells: each device's total width in um and fingers
 ISOLO_SIZES = {
-    "MP0": (0.45, 1), "MN0": (0.3, 1),
-    "MP1": (0.5, 1), "MN1": (0.3, 1),
-    "MP2": (1.12, 1), "MP3": (1.12, 1), "MN2": (0.74, 1), "MN3": (0.5, 1),
+    "MP0": (0.3, 1), "MN0": (0.3, 1),
+    "MP1": (1.0, 1), "MN1": (0.5, 1),
+    "MP2": (1.0, 1), "MP3": (1.0, 1), "MN2": (0.5, 1), "MN3": (0.5, 1),
     "MP4": (0.3, 1), "MN4": (0.3, 1),
     "MN5": (0.3, 1),
+    "MC1": (0.8, 1), "MC2": (2.0, 1),
 }
 HVISOLO_SIZES = {
     "MN1": (0.6, 1), "MN2": (0.6, 1), "MP1": (0.56, 1), "MP2": (0.56, 1),
     "MN3": (0.8, 2), "MP3": (1.12, 2),
 }
-ISOLO_START = dict(ISOLO_SIZES, MP0=(0.3, 1), MP2=(1.0, 1), MP3=(1.0, 1), MN2=(0.5, 1))
+ISOLO_START = dict(ISOLO_SIZES, MP1=(0.5, 1), MN1=(0.3, 1), MC1=None, MC2=None)
 HVISOLO_START = dict(HVISOLO_SIZES, MP1=(0.3, 1), MP2=(0.3, 1), MN3=(0.4, 1), MP3=(0.56, 1))
 
 # name, drain gate source bulk, model, length in um
@@ -480,13 +483,15 @@ ISOLO_DEVICES = [
     ("MN0", "ISO ISO_N VSS VSS", "sg13_hv_nmos", 0.45),
     ("MP1", "A_N A VDD VDD", "sg13_lv_pmos", 0.13),
     ("MN1", "A_N A VSS VSS", "sg13_lv_nmos", 0.13),
-    ("MP2", "XP A_N VDD VDD", "sg13_lv_pmos", 0.13),
-    ("MP3", "X ISO XP VDD", "sg13_lv_pmos", 0.13),
+    ("MP3", "XP ISO VDD VDD", "sg13_lv_pmos", 0.13),
+    ("MP2", "X A_N XP VDD", "sg13_lv_pmos", 0.13),
     ("MN2", "X A_N VSS VSS", "sg13_lv_nmos", 0.13),
     ("MN3", "X ISO VSS VSS", "sg13_lv_nmos", 0.13),
     ("MP4", "ISOH ISO_N VDDH VDDH", "sg13_hv_pmos", 0.40),
     ("MN4", "ISOH ISO_N VSS VSS", "sg13_hv_nmos", 0.45),
     ("MN5", "X ISOH VSS VSS", "sg13_hv_nmos", 0.45),
+    ("MC1", "ISO VDD ISO VSS", "sg13_hv_nmos", 1.70),
+    ("MC2", "VSS ISO VSS VSS", "sg13_hv_nmos", 1.00),
 ]
 # A on the upper nmos of the stack, so that the inner node is already low while EN is high
 HVISOLO_DEVICES = [
@@ -513,6 +518,8 @@ def gate(cell, sizes):
     ports, devices, _ = GATES[cell]
     lines = [f".subckt {cell} {ports}"]
     for name, nodes, model, length in devices:
+        if sizes[name] is None:
+            continue
         width, fingers = sizes[name]
         lines.append(f"X{name} {nodes} {model} w={width:.4f}u l={length}u ng={fingers}")
     lines.append(".ends")
@@ -666,14 +673,11 @@ def gate_leakage(cell, subckt, corner):
 
 
 ISOLO_STUDY = {
-    "start": ISOLO_START,
-    "chosen": ISOLO_SIZES,
-    "MP0 0.30": dict(ISOLO_SIZES, MP0=(0.3, 1)),
-    "MP0 0.60": dict(ISOLO_SIZES, MP0=(0.6, 1)),
+    "drawn": ISOLO_SIZES,
+    "no capacitors, MP1 0.5, MN1 0.3": ISOLO_START,
+    "MP0 0.45": dict(ISOLO_SIZES, MP0=(0.45, 1)),
     "MN5 0.45": dict(ISOLO_SIZES, MN5=(0.45, 1)),
-    "MN1 0.42": dict(ISOLO_SIZES, MN1=(0.42, 1)),
-    "MN3 0.74": dict(ISOLO_SIZES, MN3=(0.74, 1)),
-    "NOR 1.50/0.50": dict(ISOLO_SIZES, MP2=(1.5, 1), MP3=(1.5, 1), MN2=(0.5, 1)),
+    "NOR 1.12/0.74": dict(ISOLO_SIZES, MP2=(1.12, 1), MP3=(1.12, 1), MN2=(0.74, 1)),
 }
 HVISOLO_STUDY = {
     "start": HVISOLO_START,

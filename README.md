@@ -22,7 +22,7 @@ zarva-lift is a cell library for IHP SG13G2 and the Python generator that draws 
 |---|---|---|
 | zs_lsup_1 | X = A, A at VDD, X at VDDH | drawn, DRC and LVS clean in signoff |
 | zs_lsupen_1 | X = A & EN, A at VDD, EN and X at VDDH | drawn, DRC and LVS clean in signoff |
-| zs_isolo_1 | X = A & ISO_N, A and X at VDD, ISO_N at VDDH | drawn, DRC and LVS clean in signoff, not released: its lv devices see more than VDD at ISO_N edges |
+| zs_isolo_1 | X = A & ISO_N, A and X at VDD, ISO_N at VDDH | drawn, DRC and LVS clean in signoff |
 | zs_hvisolo_1 | X = A & EN, A, EN and X at VDDH | drawn, DRC and LVS clean in signoff |
 
 The plan lists the cells still to come, and signoff/pending lists every one of them until it is built.
