@@ -4,9 +4,9 @@
 * hv NAND of A and EN, MN1 next to the output
 MN1 X_N A N1 VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 MN2 N1 EN VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-MP1 X_N A VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
-MP2 X_N EN VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
-* hv output inverter
-MN3 X X_N VSS VSS sg13_hv_nmos w=0.4u l=0.45u ng=1 m=1
-MP3 X X_N VDDH VDDH sg13_hv_pmos w=0.56u l=0.4u ng=1 m=1
+MP1 X_N A VDDH VDDH sg13_hv_pmos w=0.56u l=0.4u ng=1 m=1
+MP2 X_N EN VDDH VDDH sg13_hv_pmos w=0.56u l=0.4u ng=1 m=1
+* hv output inverter, two fingers each
+MN3 X X_N VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=2 m=1
+MP3 X X_N VDDH VDDH sg13_hv_pmos w=1.12u l=0.4u ng=2 m=1
 .ENDS zs_hvisolo_1

@@ -934,37 +934,37 @@ Every device has m=1.
    * - MP1
      - sg13_hv_pmos
      - X_N, A, VDDH
-     - 0.3
+     - 0.56
      - 0.4
      - 1
      - NAND pull-up
    * - MP2
      - sg13_hv_pmos
      - X_N, EN, VDDH
-     - 0.3
+     - 0.56
      - 0.4
      - 1
      - NAND pull-up, holds X_N high while EN is low
    * - MN3
      - sg13_hv_nmos
      - X, X_N, VSS
-     - 0.4
+     - 0.8
      - 0.45
-     - 1
+     - 2
      - output inverter, clamps X
    * - MP3
      - sg13_hv_pmos
      - X, X_N, VDDH
-     - 0.56
+     - 1.12
      - 0.4
-     - 1
+     - 2
      - output inverter
 
-These are the starting sizes. ``python -m zarva_lift.char.sizing --study hvisolo`` compares them at ss with other sets on the schematic (100 ps input, 10 fF). The fastest balanced set has a two-finger output stage (MN3 2 x 0.40 um, MP3 2 x 0.56 um, the output of zs_lsup_1) and 0.56 um NAND pmos, and gives 261 ps rise and 265 ps fall against 319 and 341 ps for the drawn sizes. The generator draws the output as single fingers, and as single fingers of 0.8 and 1.12 um the cell grows to 15 sites, so the drawn sizes stand until the output is drawn in two fingers. MN3 holds X at 5.7 mV with 1 uA forced into it at ss (Results).
+The sizes come from ``python -m zarva_lift.char.sizing --study hvisolo``, which compares sets at ss and tt on the schematic (100 ps input, 10 fF). The output stage is that of zs_lsup_1 (MN3 2 x 0.40 um, MP3 2 x 0.56 um), so that the library has one VDDH drive for its _1 cells and the BIAS outputs that leave cfgreg see the kit's _1 pmos width. The NAND pmos are 0.56 um, the width of MP3's fingers, which balances the edges at ss (261 ps rise and 265 ps fall on the schematic, against 319 and 341 ps for the starting set of 0.30 um NAND pmos and single 0.40 and 0.56 um output fingers). The series nmos keep 0.60 um, because 0.80 um gains 23 ps on the rise and loses 6 ps on the fall. MN3 holds X at 2.9 mV with 1 uA forced into it at ss (Results).
 
 Layout
 ~~~~~~
 
-The VDDH NWell runs the full height of the cell from x = 2.14 to 3.94 um, between the two gaps. The NAND sits in the upper row with horizontal gates. The series nmos (X_N, A, N1, EN, VSS from the bottom) lie in the left gap and the parallel pmos (X_N, A, VDDH, EN, X_N) in the NWell beside them. Each gate line of the nmos runs on across the gap to the pmos gate of the same input, and the A and EN pins are pads on the left ends of these lines. N1 has no contact. The inverter sits in the lower row, with MP3 in the NWell above the hv ntap1 and MN3 in the right gap, both on one gate line. X_N runs in one Metal1 line from the nmos drain to the lower pmos drain and up a strip to the upper one, and crosses the VDD rail on a GatPoly column right of the pmos, which ends on the inverter's gate line. The X pin is the Metal1 bar over the drains of MP3 and MN3. The VDDH track is at x = 3.12 um (k = 6), with one Via1 on the joined source of MP1 and MP2 and one on the ntap1, which is joined in Metal1 to the source of MP3. No Metal2 is used besides the track and its vias.
+The VDDH NWell runs the full height of the cell from x = 2.14 to 3.94 um, between the two gaps. The NAND sits in the upper row with horizontal gates. The series nmos (X_N, A, N1, EN, VSS from the bottom) lie in the left gap and the parallel pmos (X_N, A, VDDH, EN, X_N) in the NWell beside them. Each gate line of the nmos runs on across the gap to the pmos gate of the same input, and the A and EN pins are pads on the left ends of these lines. N1 has no contact. The inverter sits in the lower row with two horizontal gate lines, MP3 in the NWell above the hv ntap1 (VDDH, X, VDDH from the bottom) and MN3 in the right gap (VSS, X, VSS). MN3's longer gates overlap MP3's with the tops of both stacks level. X_N runs in one Metal1 line from the nmos drain to the lower pmos drain and up a strip to the upper one, and crosses the VDD rail on a GatPoly column right of the pmos, which joins both gate lines of the inverter. The X pin is the Metal1 bar over the middle drains of MP3 and MN3, and MN3's upper source reaches VSS on a strip right of it. The VDDH track is at x = 3.12 um (k = 6), with Via1 landings on the joined source of MP1 and MP2, on the ntap1, which is joined in Metal1 to MP3's lower source, and on MP3's upper source. No Metal2 is used besides the track and its vias.
 
-The cell is 13 sites, the narrowest in which these sizes fit without an lv column. The left gap holds the 0.6 um nmos at NW.d1 from the left neighbour's band and from the NWell, which puts the NWell's left edge at 0.30 + 0.62 + 0.60 + 0.62 = 2.14 um. The NWell encloses the 0.56 um MP3 by NW.c1 (0.62 um) on both sides, and the right gap must be at least NW.b1 plus 0.30 um (2.10 um) wide, 6.04 um in all, which rounds up to 13 sites (6.24 um). MN3 leaves 0.36 um of the right gap unused. A 12-site cell (5.76 um) would leave room, beside the neighbours' bands, for P+ Activ only 0.32 um wide in the NWell and for gap nmos only 0.58 um wide, which the starting sizes exceed.
+The cell is 13 sites, the narrowest in which these sizes fit without an lv column. The left gap holds the 0.6 um nmos at NW.d1 from the left neighbour's band and from the NWell, which puts the NWell's left edge at 0.30 + 0.62 + 0.60 + 0.62 = 2.14 um. The NWell encloses the 0.56 um fingers of MP3 and the NAND pmos by NW.c1 (0.62 um) on both sides, and the right gap must be at least NW.b1 plus 0.30 um (2.10 um) wide, 6.04 um in all, which rounds up to 13 sites (6.24 um). MN3's 0.40 um fingers and its VSS strip fill the right gap. A 12-site cell (5.76 um) would leave room, beside the neighbours' bands, for P+ Activ only 0.32 um wide in the NWell and for gap nmos only 0.58 um wide, which these sizes exceed. The output stage takes its width in two fingers stacked in y, which is why it fits the 13 sites that single 0.8 and 1.12 um fingers would push to 15.

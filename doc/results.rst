@@ -96,44 +96,44 @@ The kit has no isolation cell, so both cells are set beside sg13g2_and2_1, the A
      - 9.07
    * - A to X rise at ss (ps)
      - 223.6
-     - 334.4
+     - 271.0
      - 171.7
    * - A to X fall at ss (ps)
      - 164.3
-     - 379.7
+     - 275.9
      - 151.5
    * - A to X rise at tt (ps)
      - 152.6
-     - 218.0
+     - 181.5
      - 119.8
    * - A to X fall at tt (ps)
      - 112.3
-     - 254.3
+     - 189.2
      - 107.6
    * - energy per cycle at tt (fJ)
      - 25.42 from VDD
-     - 170.1 from VDDH
+     - 203.3 from VDDH
      - 25.80 from VDD
    * - energy per cycle at ss (fJ)
      - 20.57 from VDD
-     - 139.1 from VDDH
+     - 164.9 from VDDH
      - 20.99 from VDD
    * - mean leakage at tt (nA)
      - 0.081 from VDD, 0.00008 from VDDH
-     - 0.0002 from VDDH
+     - 0.0003 from VDDH
      - 0.093 from VDD
    * - mean leakage at ss (nA)
      - 0.549 from VDD, 0.008 from VDDH
-     - 0.021 from VDDH
+     - 0.034 from VDDH
      - 0.579 from VDD
    * - X with VDD at 0 V, enable low, 1 uA into X, ss and tt (mV)
      - 7.20, 4.69
-     - 5.71, 3.68
+     - 2.85, 1.84
      - not applicable
 
 The figures of the zs cells come from ``signoff sim signoff/zarva.toml isolo_delay --corner ss`` and ``--corner tt`` (benches/isolo_delay.sp), the same for hvisolo_delay (benches/hvisolo_delay.sp) and, for the clamp, ``signoff sim signoff/zarva.toml clamp`` (benches/clamp.sp, rows isolo_clamp_vdd_off, isolo_clamp_vdd_on and hvisolo_clamp_vdd_off). The figures of sg13g2_and2_1 come from ``signoff sim signoff/kit_and2.toml and2_delay --corner ss`` and ``--corner tt`` (benches/and2_delay.sp), and its area from ``signoff run signoff/kit_and2.toml --only lvs``. signoff/kit_and2.toml only names the kit's standard-cell GDS and CDL for this comparison and is not a sign-off configuration. The areas of the zs cells are signoff's figures CELL.area_um2. With VDD on, ISO_N low and A high, zs_isolo_1 holds X at 1.75 mV at ss with 1 uA forced in.
 
-The 10 fF load alone takes 10 fF x V x V per cycle from the supply of the output, 11.7 fJ at ss and 14.4 fJ at tt from VDD and 90 fJ at ss and 109 fJ at tt from VDDH. The energy figure of the delay benches is checked against that calculation on stand-in cells in tests/test_benches.py. zs_isolo_1 draws as much per cycle as sg13g2_and2_1 and leaks as much, but is 52 ps slower on the rise at ss because A passes an inverter and a NOR with two pmos in series. zs_hvisolo_1's drawn sizes are the starting ones (Cells, zs_hvisolo_1, Devices).
+The 10 fF load alone takes 10 fF x V x V per cycle from the supply of the output, 11.7 fJ at ss and 14.4 fJ at tt from VDD and 90 fJ at ss and 109 fJ at tt from VDDH. The energy figure of the delay benches is checked against that calculation on stand-in cells in tests/test_benches.py. zs_isolo_1 draws as much per cycle as sg13g2_and2_1 and leaks as much, but is 52 ps slower on the rise at ss because A passes an inverter and a NOR with two pmos in series. zs_hvisolo_1 switches its output over the whole of VDDH through thick-oxide devices and is 100 to 125 ps slower than sg13g2_and2_1 at ss. More than half of its energy is the 10 fF load at VDDH.
 
 Voltage across lv devices
 -------------------------

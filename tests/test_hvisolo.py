@@ -61,25 +61,25 @@ def test_nand_nmos_under_the_oxide(monkeypatch):
 
 
 def test_nand_pmos_under_the_nwell_top(monkeypatch):
-    # pmos top 4.15 + 2 x 0.34 + 0.38 + 2 L, at most 7.17 - 0.62
-    nudge(monkeypatch, "Gat.a4", 0.67)
+    # the NAND sits M1.e above the VDD rail: pmos top 3.93 + M1.e + 2 x 0.34 + 0.38 + 2 x 0.40, at most 7.17 - 0.62
+    nudge(monkeypatch, "M1.e", 0.76)
     zs_hvisolo_1.draw()
-    nudge(monkeypatch, "Gat.a4", 0.675)
-    with pytest.raises(ValueError, match=r"^NAND pmos ends at y = 6\.560, closer than NW\.c1 to the top of the VDDH NWell$"):
+    nudge(monkeypatch, "M1.e", 0.765)
+    with pytest.raises(ValueError, match=r"^NAND pmos ends at y = 6\.555, closer than NW\.c1 to the top of the VDDH NWell$"):
         zs_hvisolo_1.draw()
 
 
-def test_x_bar_under_the_vdd_rail(monkeypatch):
-    # the output pmos starts Act.b above the ntap1 (1.01 to 1.31) and the bar ends 1.06 above that,
-    # at most 3.56 - M1.e
-    nudge(monkeypatch, "Act.b", 0.97)
+def test_output_pmos_under_the_vdd_rail(monkeypatch):
+    # the output pmos starts Act.b above the ntap1 (1.01 to 1.31) and is 1.86 um tall, its upper source strip
+    # 0.07 below its top, and the strip keeps M1.b from the rail at 3.56
+    nudge(monkeypatch, "Act.b", 0.28)
     zs_hvisolo_1.draw()
-    nudge(monkeypatch, "Act.b", 0.975)
-    with pytest.raises(ValueError, match=r"^X bar ends at y = 3\.345, closer than M1\.e to the VDD rail$"):
+    nudge(monkeypatch, "Act.b", 0.285)
+    with pytest.raises(ValueError, match=r"^output pmos ends at y = 3\.455, too close under the VDD rail$"):
         zs_hvisolo_1.draw()
 
 
-@pytest.mark.parametrize("field", ["nand_n", "nand_p", "out_n", "out_p"])
+@pytest.mark.parametrize("field", ["nand_n", "nand_p", "out_n_finger", "out_p_finger"])
 def test_device_narrower_than_a_contact(field):
     zs_hvisolo_1.draw(Sizes(**{field: 0.30}))
     with pytest.raises(ValueError, match=r"^region too narrow for a contact$"):

@@ -321,10 +321,10 @@ def test_isolo_antenna(tmp_path):
 
 
 # zs_hvisolo_1 as drawn, in um2
-# A and EN gates alike: one nmos of the series pair, 0.6 x 0.45, and one pmos, 0.3 x 0.4
-HVISOLO_INPUT_GATE = 0.27 + 0.12
-# X: MP3's drain end, 0.56 x (Cnt.f + Cnt.a + Cnt.c), and MN3's, 0.4 x 0.34
-HVISOLO_X_DIFF = 0.56 * 0.34 + 0.4 * 0.34
+# A and EN gates alike: one nmos of the series pair, 0.6 x 0.45, and one pmos, 0.56 x 0.4
+HVISOLO_INPUT_GATE = 0.27 + 0.224
+# X: the middle drains of the two-finger output, MP3 0.56 x (2 Cnt.f + Cnt.a) and MN3 0.4 x 0.38
+HVISOLO_X_DIFF = 0.56 * 0.38 + 0.4 * 0.38
 
 
 def test_hvisolo_antenna(tmp_path):

@@ -10,9 +10,16 @@ from ..template import HEIGHT, NEIGHBOUR_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_W
 @dataclass
 class Sizes:
     nand_n: float = 0.60
-    nand_p: float = 0.30
-    out_n: float = 0.40
-    out_p: float = 0.56
+    nand_p: float = 0.56
+    out_n_finger: float = 0.40
+    out_p_finger: float = 0.56
+
+
+def source_bar(canvas, region, pad):
+    """A source strip joined to its Via1 landing, tall enough for M1.d."""
+    x0, x1 = min(region.x0, pad.x0), max(region.x1, pad.x1)
+    height = max(region.y1 - region.y0, snap_up(rule("M1.d") / (x1 - x0)))
+    return canvas.rect("Metal1", x0, snap(region.cy - height / 2), x1, snap(region.cy - height / 2) + height)
 
 
 def draw(sizes=None, name="zs_hvisolo_1"):
@@ -59,56 +66,62 @@ def draw(sizes=None, name="zs_hvisolo_1"):
     # VDDH track over the pmos, landing on their joined source
     track = snap((math.floor(p_vddh.cx / SITE_WIDTH) + 0.5) * SITE_WIDTH)
     upper_landing, _ = landing(canvas, track, p_vddh.cy, vertical=False)
-    canvas.rect("Metal1", min(p_vddh.x0, upper_landing.x0), p_vddh.y0, max(p_vddh.x1, upper_landing.x1), p_vddh.y1)
+    source_bar(canvas, p_vddh, upper_landing)
 
-    # output inverter in the lower row: ntap1, then the pmos VDDH | X_N | X from the bottom
+    # output inverter in the lower row, two fingers each: ntap1, then the pmos VDDH | X_N | X | X_N | VDDH from the bottom
     tap_height = 2 * rule("Cnt.c") + rule("Cnt.a")
-    tap_length = max(sizes.out_p, snap_up(rule("Act.d") / tap_height))
+    tap_length = max(sizes.out_p_finger, snap_up(rule("Act.d") / tap_height))
     tap_left = snap_up(max(p_left, nwell_left + rule("NW.e1")))
     tap_bottom = snap_up(max(nwell_bottom + rule("NW.e1"), hv_activ_bottom()))
     ntap = canvas.rect("Activ", tap_left, tap_bottom, tap_left + tap_length, tap_bottom + tap_height)
     tap_cuts = contact_row(canvas, ntap.cy, ntap.x0, ntap.x1, True)
     tap_metal = canvas.rect("Metal1", tap_cuts[0].x0 - rule("M1.c1"), tap_cuts[0].y0, tap_cuts[-1].x1 + rule("M1.c1"), tap_cuts[0].y1)
     out_bottom = snap_up(ntap.y1 + max(rule("Act.b"), rule("pSD.d1") + rule("pSD.c")))
-    out_p = Stack("hv_pmos", (p_left, out_bottom), sizes.out_p, ["X_N"], horizontal=True).place(canvas)
-    o_vddh, o_x = out_p.regions
-    (o_gate,) = out_p.gate_boxes
+    out_p = Stack("hv_pmos", (p_left, out_bottom), sizes.out_p_finger, ["X_N", "X_N"], horizontal=True).place(canvas)
+    o_vddh_low, o_x, o_vddh_high = out_p.regions
+    o_gate_low, o_gate_high = out_p.gate_boxes
     p_right = max(nand_p.activ.x1, out_p.activ.x1)
     nwell_right = snap_up(max(p_right + rule("NW.c1"), ntap.x1 + rule("NW.e1")))
+    if o_vddh_high.y1 + m1_space > rail_bottom + 1e-9:
+        raise ValueError(f"output pmos ends at y = {out_p.activ.y1:.3f}, too close under the VDD rail")
 
-    # ntap and the pmos source to the track
+    # ntap and the lower pmos source to the track, the upper source on a landing of its own
     lower_landing, _ = landing(canvas, track, ntap.cy, vertical=False)
-    canvas.rect("Metal1", min(tap_metal.x0, o_vddh.x0, lower_landing.x0), tap_metal.y0,
-                max(tap_metal.x1, o_vddh.x1, lower_landing.x1), o_vddh.y1)
+    canvas.rect("Metal1", min(tap_metal.x0, o_vddh_low.x0, lower_landing.x0), tap_metal.y0,
+                max(tap_metal.x1, o_vddh_low.x1, lower_landing.x1), o_vddh_low.y1)
+    high_landing, _ = landing(canvas, track, o_vddh_high.cy, vertical=False)
+    source_bar(canvas, o_vddh_high, high_landing)
 
     # X_N crosses the VDD rail on a GatPoly column right of the pmos, clear of their gates and the landing
     column_x = snap_up(max(nand_p.activ.x1 + rule("Gat.c") + rule("Gat.b") + pad_half,
                            out_p.activ.x1 + rule("Gat.d") + pad_half,
                            upper_landing.x1 + m1_space + strip))
     column_pad, column_metal = poly_contact(canvas, column_x, n_xn.cy, vertical=False)
-    canvas.rect("GatPoly", column_pad.x0, o_gate.y0, column_pad.x1, column_pad.y1)
+    canvas.rect("GatPoly", column_pad.x0, o_gate_low.y0, column_pad.x1, column_pad.y1)
 
-    # output nmos in the right gap, VSS | X_N | X from the bottom, its gate centred on the pmos gate
-    offset = (gate_length("hv_nmos") - gate_length("hv_pmos")) / 2
+    # output nmos in the right gap, VSS | X_N | X | X_N | VSS from the bottom
+    # its two longer gates overlap the pmos gates with its top level with the pmos's, so the pmos guard covers both
+    longer = 2 * (gate_length("hv_nmos") - gate_length("hv_pmos"))
     out_left = snap_up(max(nwell_right + rule("NW.d1"), column_pad.x1 + rule("Gat.d")))
-    out_n = Stack("hv_nmos", (out_left, snap(out_bottom - offset)), sizes.out_n, ["X_N"], horizontal=True).place(canvas)
-    n_vss_low, n_x = out_n.regions
-    (n_gate,) = out_n.gate_boxes
-    canvas.rect("GatPoly", column_pad.x1 - 0.01, o_gate.y0, n_gate.x0 + 0.01, o_gate.y1)
+    out_n = Stack("hv_nmos", (out_left, snap(out_bottom - longer)), sizes.out_n_finger, ["X_N", "X_N"], horizontal=True).place(canvas)
+    n_vss_low, n_x, n_vss_high = out_n.regions
+    n_gate_low, n_gate_high = out_n.gate_boxes
+    for o_gate, n_gate in ((o_gate_low, n_gate_low), (o_gate_high, n_gate_high)):
+        canvas.rect("GatPoly", o_gate.x1 - 0.01, max(o_gate.y0, n_gate.y0), n_gate.x0 + 0.01, min(o_gate.y1, n_gate.y1))
     canvas.rect("Metal1", n_vss_low.x0, 0, n_vss_low.x1, n_vss_low.y1)
+    vss_strip = snap(max(out_n.activ.x1, n_vss_high.x1) + m1_space + strip)
+    canvas.rect("Metal1", n_vss_high.x0, n_vss_high.y0, vss_strip + strip, n_vss_high.y1)
+    canvas.rect("Metal1", vss_strip - strip, 0, vss_strip + strip, n_vss_high.y1)
 
     # X_N: nmos drain, pmos lower drain and the column pad in one line, a strip up to the upper drain
     canvas.rect("Metal1", n_xn.x0, min(n_xn.y0, p_xn_low.y0), column_metal.x1, max(n_xn.y1, p_xn_low.y1))
     canvas.rect("Metal1", column_x - strip, column_metal.y0, column_x + strip, p_xn_high.y1)
     canvas.rect("Metal1", p_xn_high.x0, p_xn_high.y0, column_x + strip, p_xn_high.y1)
 
-    # X: both drains in one bar, which is the pin
+    # X: the middle drains in one bar, which is the pin
     bar_bottom = min(o_x.y0, n_x.y0)
     bar_top = max(o_x.y1, n_x.y1, bar_bottom + rule("V1.a") + 2 * rule("V1.c"))
-    x_bar = Box(o_x.x0, bar_bottom, n_x.x1, bar_top)
-    if x_bar.y1 + rule("M1.e") > rail_bottom + 1e-9:
-        raise ValueError(f"X bar ends at y = {x_bar.y1:.3f}, closer than M1.e to the VDD rail")
-    canvas.pin("Metal1", "X", x_bar)
+    canvas.pin("Metal1", "X", Box(o_x.x0, bar_bottom, n_x.x1, bar_top))
 
     # implants for the hv pmos
     for stack in (nand_p, out_p):
@@ -116,7 +129,8 @@ def draw(sizes=None, name="zs_hvisolo_1"):
                     stack.activ.x1 + rule("pSD.i1"), stack.activ.y1 + rule("pSD.c"))
 
     sites = math.ceil(max(nwell_right + rule("NW.b1") + NEIGHBOUR_OVERHANG,
-                          out_n.activ.x1 + rule("NW.d1") + NEIGHBOUR_OVERHANG) / SITE_WIDTH - 1e-9)
+                          out_n.activ.x1 + rule("NW.d1") + NEIGHBOUR_OVERHANG,
+                          vss_strip + strip + m1_space / 2) / SITE_WIDTH - 1e-9)
     frame = Template(sites, None, None, (nwell_left, nwell_right), p_right)
     frame.draw(canvas)
     frame.vddh(canvas, track)
