@@ -290,3 +290,23 @@ The first redraw of the shifter core used a common-gate input stage (MN2 with it
      - tests/test_template.py, test_neighbour_overhang_covers_the_kit, which reads every cell of the kit's library, and the abutment check of ``signoff run``.
 
 The reviewer also worked these cases, which did not fail: the VDDH-first power-up with A driven by an unpowered inv_1 (X low, at most 2.6 nA for two cells at ff 125 C), core off after X high (kept at tt and ss, flips low at ff 125 C), A high while VDD falls, VDD off with A's driver powered, the rising-edge write at the skew case with MN4, the voltage on MN2, zs_lsupen_1's logic and its clamp in core off and VDDH first, ThickGateOx spacing between abutting and stacked zs cells, the spacing between VDDH NWells of neighbouring cells, the NWell and ThickGateOx margins to the ptap1 strips, and the pSD pattern at the edges. These runs were the reviewer's own and are not part of the project.
+
+Findings made while building step 2
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 28 10 22 18
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 21
+     - An hv-gate inverter on VDD couples its input's 3 V edges onto the lv gates it drives
+     - The first zs_isolo_1, extracted, in the lv-voltage bench: ISO dipped 0.24 V below VSS when ISO_N fell and rose 0.14 V above VDD when it rose, and XP floated 0.2 V above VDD while A fell during isolation, 1.202 times VDD at ss and 1.189 at tt. ISO_N itself reached no lv gate.
+     - breaks a requirement
+     - Two hv nmos capacitors on ISO, one inverted while ISO is low and one while it is high, and MP3 next to VDD in the NOR's pull-up.
+     - The row isolo_lv_stress (1.047 times VDD at ss, 1.038 at tt) and the fault isolo_iso_n_on_lv_gate.
