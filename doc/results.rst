@@ -272,6 +272,6 @@ CI time
    * - step
      - time (s)
    * - whole ``.ci/run``
-     - 112
+     - 134
 
-Measured once on a clean clone with an empty HOME, as ``taskset -c 0,1 bash .ci/run`` on a machine with 8 cores limited to 2 by taskset, at the commit that added zs_isolo_1, zs_hvisolo_1 and the lv-voltage bench (258 pytest tests). The run includes apt and pip installs, pytest, ``zarva-lift rules check``, ``zarva-lift draw all`` and the whole ``signoff run signoff/zarva.toml``, whose abutment check now places five kit cells and whose faults check builds four copies.
+Measured once on a clean clone with an empty HOME, as ``taskset -c 0,1 bash .ci/run`` on a machine with 8 cores limited to 2 by taskset, at the commit that added zs_isolo_1, zs_hvisolo_1 and the lv-voltage bench (260 pytest tests). The run includes apt and pip installs, pytest, ``zarva-lift rules check``, ``zarva-lift draw all`` and the whole ``signoff run signoff/zarva.toml``, whose abutment check places five kit cells and whose faults check builds five copies.
