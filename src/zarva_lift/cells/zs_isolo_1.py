@@ -148,7 +148,8 @@ def draw(sizes=None, name="zs_isolo_1"):
     canvas.rect("GatPoly", first.x1 - 0.01, line_y, last.x0 + 0.01, line_y + gate_length("hv_pmos"))
 
     # MN5 clamp in the lower row right of the lv stacks, on the X line
-    notch = (snap_up(max(pmos.activ.x1 + rule("TGO.b"), gate_iso.x1 + rule("TGO.d"))),
+    last_gate = max(box.x1 for box in pmos.gate_boxes)
+    notch = (snap_up(max(pmos.activ.x1 + rule("TGO.b"), last_gate + rule("TGO.d"))),
              snap_up(ntap_bottom + 2 * TAP_HALF + rule("TGO.b")))
     x_mid = (x_line[0] + x_line[1]) / 2
     clamp_bottom = snap(x_mid - sizes.clamp / 2)
@@ -255,7 +256,7 @@ def draw(sizes=None, name="zs_isolo_1"):
 
     # implants for the pmos
     canvas.rect("pSD", -PSD_OVERHANG, PSD_BANDS[1][0],
-                snap_up(max(pmos.activ.x1 + rule("pSD.c"), gate_iso.x1 + rule("pSD.i"))), PSD_BANDS[1][1])
+                snap_up(max(pmos.activ.x1 + rule("pSD.c"), last_gate + rule("pSD.i"))), PSD_BANDS[1][1])
     # MP0's implant joins the kit's band at the edge, which would otherwise leave a pSD.b notch
     canvas.rect("pSD", -PSD_OVERHANG, mp0.activ.y0 - rule("pSD.c"), mp0.activ.x1 + rule("pSD.i1"), PSD_BANDS[2][1])
     for device in (mp0, mp4):
