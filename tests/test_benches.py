@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from stand_ins import switch_and
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ".param vdd=1.08 vddh=3.0\n"
@@ -150,21 +151,6 @@ def test_gate_bench_prints_no_delay_for_a_stuck_output(bench, tmp_path):
     assert f"{prefix}_fall_ps" not in figures
 
 
-# X = A & enable from ideal switches, pulled up from X's own supply, plus any load of the extra lines
-SWITCH_CELL = """
-.subckt {name} {ports}
-S1 {supply} XP A VSS a_on
-S2 XP X {enable} VSS en_on
-S3 X VSS VSS A a_off
-S4 X VSS VSS {enable} en_off
-.model a_on sw vt={a} vh=0 ron=10k roff=1e12
-.model a_off sw vt={minus_a} vh=0 ron=10k roff=1e12
-.model en_on sw vt={half_enable} vh=0 ron=10k roff=1e12
-.model en_off sw vt={minus_enable} vh=0 ron=10k roff=1e12
-{extra}
-.ends
-"""
-
 # the enable pin and its level, and the supply of X
 ENABLES = {"isolo_delay.sp": ("ISO_N", VDDH, "VDD"), "hvisolo_delay.sp": ("EN", VDDH, "VDDH"),
            "and2_delay.sp": ("B", VDD, "VDD")}
@@ -173,8 +159,7 @@ ENABLES = {"isolo_delay.sp": ("ISO_N", VDDH, "VDD"), "hvisolo_delay.sp": ("EN", 
 def switch_cell(bench, extra=""):
     name, ports, _, a, _ = CELLS[bench]
     enable, level, supply = ENABLES[bench]
-    return SWITCH_CELL.format(name=name, ports=ports, supply=supply, enable=enable, a=a / 2, minus_a=-a / 2,
-                              half_enable=level / 2, minus_enable=-level / 2, extra=extra)
+    return switch_and(name, ports, supply, enable, a, level, extra)
 
 
 @pytest.mark.parametrize(

@@ -284,41 +284,13 @@ LSUPEN_EN_GATE = 0.135 + 0.12
 # X: the series stack's top drain, 1.2 x 0.34, and the drain that MN3 and MN5 share, 0.8 x 0.38
 LSUPEN_X_DIFF = 0.408 + 0.304
 
-
-def test_lsupen_antenna(tmp_path):
-    from zarva_lift.cells import generator
-
-    path = tmp_path / "zs_lsupen_1.gds"
-    generator("zs_lsupen_1")().write_gds(str(path))
-    text = cell_lef(path, "zs_lsupen_1")
-    assert antenna(text, "A", "ANTENNAGATEAREA") == pytest.approx(LSUP_A_GATE, abs=1e-3)
-    assert antenna(text, "A", "ANTENNADIFFAREA") is None
-    assert antenna(text, "EN", "ANTENNAGATEAREA") == pytest.approx(LSUPEN_EN_GATE, abs=1e-3)
-    assert antenna(text, "EN", "ANTENNADIFFAREA") is None
-    assert antenna(text, "X", "ANTENNADIFFAREA") == pytest.approx(LSUPEN_X_DIFF, abs=1e-3)
-
-
 # zs_isolo_1 as drawn, in um2
 # A gates: MP1 1.0 x 0.13 and MN1 0.5 x 0.13
 ISOLO_A_GATE = 0.13 + 0.065
 # ISO_N gates: MP0 and MP4, 0.3 x 0.4 each, MN0 and MN4, 0.3 x 0.45 each
 ISOLO_ISO_N_GATE = 2 * 0.12 + 2 * 0.135
-# X: MP3's end drain 1.0 x 0.34, the drain that MN2 and MN3 share 0.5 x 0.38, and MN5's end drain 0.3 x 0.34
+# X: MP2's end drain 1.0 x 0.34, the drain that MN2 and MN3 share 0.5 x 0.38, and MN5's end drain 0.3 x 0.34
 ISOLO_X_DIFF = 0.34 + 0.19 + 0.102
-
-
-def test_isolo_antenna(tmp_path):
-    from zarva_lift.cells import generator
-
-    path = tmp_path / "zs_isolo_1.gds"
-    generator("zs_isolo_1")().write_gds(str(path))
-    text = cell_lef(path, "zs_isolo_1")
-    assert antenna(text, "A", "ANTENNAGATEAREA") == pytest.approx(ISOLO_A_GATE, abs=1e-3)
-    assert antenna(text, "A", "ANTENNADIFFAREA") is None
-    assert antenna(text, "ISO_N", "ANTENNAGATEAREA") == pytest.approx(ISOLO_ISO_N_GATE, abs=1e-3)
-    assert antenna(text, "ISO_N", "ANTENNADIFFAREA") is None
-    assert antenna(text, "X", "ANTENNADIFFAREA") == pytest.approx(ISOLO_X_DIFF, abs=1e-3)
-
 
 # zs_hvisolo_1 as drawn, in um2
 # A and EN gates alike: one nmos of the series pair, 0.6 x 0.45, and one pmos, 0.56 x 0.4
@@ -326,15 +298,29 @@ HVISOLO_INPUT_GATE = 0.27 + 0.224
 # X: the middle drains of the two-finger output, MP3 0.56 x (2 Cnt.f + Cnt.a) and MN3 0.4 x 0.38
 HVISOLO_X_DIFF = 0.56 * 0.38 + 0.4 * 0.38
 
+# each figure a cell's LEF must carry, None where the keyword must be absent
+ANTENNA = {
+    "zs_lsupen_1": [("A", "ANTENNAGATEAREA", LSUP_A_GATE), ("A", "ANTENNADIFFAREA", None),
+                    ("EN", "ANTENNAGATEAREA", LSUPEN_EN_GATE), ("EN", "ANTENNADIFFAREA", None),
+                    ("X", "ANTENNADIFFAREA", LSUPEN_X_DIFF)],
+    "zs_isolo_1": [("A", "ANTENNAGATEAREA", ISOLO_A_GATE), ("A", "ANTENNADIFFAREA", None),
+                   ("ISO_N", "ANTENNAGATEAREA", ISOLO_ISO_N_GATE), ("ISO_N", "ANTENNADIFFAREA", None),
+                   ("X", "ANTENNADIFFAREA", ISOLO_X_DIFF)],
+    "zs_hvisolo_1": [("A", "ANTENNAGATEAREA", HVISOLO_INPUT_GATE), ("A", "ANTENNADIFFAREA", None),
+                     ("EN", "ANTENNAGATEAREA", HVISOLO_INPUT_GATE), ("EN", "ANTENNADIFFAREA", None),
+                     ("X", "ANTENNADIFFAREA", HVISOLO_X_DIFF), ("X", "ANTENNAGATEAREA", None)],
+}
 
-def test_hvisolo_antenna(tmp_path):
+
+@pytest.mark.parametrize("name", sorted(ANTENNA))
+def test_cell_antenna(tmp_path, name):
     from zarva_lift.cells import generator
 
-    path = tmp_path / "zs_hvisolo_1.gds"
-    generator("zs_hvisolo_1")().write_gds(str(path))
-    text = cell_lef(path, "zs_hvisolo_1")
-    for pin in ("A", "EN"):
-        assert antenna(text, pin, "ANTENNAGATEAREA") == pytest.approx(HVISOLO_INPUT_GATE, abs=1e-3)
-        assert antenna(text, pin, "ANTENNADIFFAREA") is None
-    assert antenna(text, "X", "ANTENNADIFFAREA") == pytest.approx(HVISOLO_X_DIFF, abs=1e-3)
-    assert antenna(text, "X", "ANTENNAGATEAREA") is None
+    path = tmp_path / f"{name}.gds"
+    generator(name)().write_gds(str(path))
+    text = cell_lef(path, name)
+    for pin, keyword, expected in ANTENNA[name]:
+        if expected is None:
+            assert antenna(text, pin, keyword) is None, (pin, keyword)
+        else:
+            assert antenna(text, pin, keyword) == pytest.approx(expected, abs=1e-3), (pin, keyword)

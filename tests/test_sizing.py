@@ -1,6 +1,7 @@
 import re
 
 import pytest
+from stand_ins import switch_and
 
 from zarva_lift.char import sizing
 
@@ -340,25 +341,10 @@ def test_gate_netlist_takes_every_size():
         sizing.gate("zs_hvisolo_1", {"MN1": (0.6, 1)})
 
 
-# X = A & EN from ideal switches that pull X up from its own supply
-SWITCH_GATE = """\
-S1 {supply} XP A VSS a_on
-S2 XP X {enable} VSS en_on
-S3 X VSS VSS A a_off
-S4 X VSS VSS {enable} en_off
-.model a_on sw vt={a} vh=0 ron=10k roff=1e12
-.model a_off sw vt={minus_a} vh=0 ron=10k roff=1e12
-.model en_on sw vt={enable_half} vh=0 ron=10k roff=1e12
-.model en_off sw vt={minus_enable} vh=0 ron=10k roff=1e12
-"""
-
-
 def switch_gate(cell, extra=""):
     ports, _, supplies = sizing.GATES[cell]
-    a, enable, x = (sizing.CORNERS["ss"][supply] / 2 for supply in supplies)
-    body = SWITCH_GATE.format(supply="VDD" if supplies[2] == "vdd" else "VDDH", enable=ports.split()[1],
-                              a=a, minus_a=-a, enable_half=enable, minus_enable=-enable)
-    return f".subckt {cell} {ports}\n{body}{extra}.ends\n"
+    a, enable, _ = (sizing.CORNERS["ss"][supply] for supply in supplies)
+    return switch_and(cell, ports, "VDD" if supplies[2] == "vdd" else "VDDH", ports.split()[1], a, enable, extra)
 
 
 @pytest.mark.parametrize(

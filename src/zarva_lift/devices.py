@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from .geometry import Box, snap
+from .geometry import Box, snap, snap_up
 from .rules import rule
 
 GATE_LENGTH = {
@@ -141,6 +141,17 @@ def landing(canvas, x, y, vertical=True):
     lower = canvas.rect("Metal1", cut.grow(across, along) if vertical else cut.grow(along, across))
     upper = canvas.rect("Metal2", cut.grow(rule("M2.c"), rule("M2.c1")))
     return lower, upper
+
+
+def landing_pad(x, y, vertical=True):
+    """Metal1 centred on (x, y) that holds a whole Via1 landing and meets M1.d; vertical puts the
+    landing's long side along y."""
+    across = rule("V1.a") + 2 * rule("V1.c")
+    along = rule("V1.a") + 2 * rule("V1.c1")
+    width = across if vertical else along
+    height = max(along if vertical else across, snap_up(rule("M1.d") / width))
+    x0, y0 = snap(x - width / 2), snap(y - height / 2)
+    return Box(x0, y0, x0 + width, y0 + height)
 
 
 def long_gate_nmos(canvas, origin, width, length):

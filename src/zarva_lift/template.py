@@ -23,6 +23,26 @@ class TemplateError(ValueError):
     pass
 
 
+def nwell_margin():
+    """Lowest edge of an NWell, NW.f above the ptap1 strip under VSS; the top edge mirrors it."""
+    return snap_up(TAP_HALF + rule("NW.f"))
+
+
+def edge_activ():
+    """Nearest a cell's own Activ comes to a side edge: half of Act.b, and far enough in for pSD.c
+    inside the kit's pSD overhang."""
+    return snap_up(max(rule("Act.b") / 2, rule("pSD.c") - PSD_OVERHANG))
+
+
+def sites_for(canvas, nwell_right, nmos_right):
+    """Whole sites that keep the VDDH NWell NW.b1 and the rightmost hv nmos NW.d1 from the right
+    neighbour's band, and every Metal1 drawn so far half of M1.b from the right edge."""
+    metal_right = max(box.x1 for box in canvas.shapes["Metal1"])
+    need = max(nwell_right + rule("NW.b1") + NEIGHBOUR_OVERHANG, nmos_right + NEIGHBOUR_OVERHANG + rule("NW.d1"),
+               metal_right + rule("M1.b") / 2)
+    return math.ceil(need / SITE_WIDTH - 1e-9)
+
+
 def tgo_bottom():
     # half of TGO.e keeps the mirrored row's oxide apart, TGO.b keeps the tap strip clear
     return snap_up(max(rule("TGO.e") / 2, TAP_HALF + rule("TGO.b")))
@@ -92,13 +112,13 @@ class Template:
     def hv_nwell_bottom(self):
         if self.hv_nwell_y:
             return self.hv_nwell_y[0]
-        return snap_up(TAP_HALF + rule("NW.f"))
+        return nwell_margin()
 
     @property
     def hv_nwell_top(self):
         if self.hv_nwell_y:
             return self.hv_nwell_y[1]
-        return round(HEIGHT - snap_up(TAP_HALF + rule("NW.f")), 3)
+        return round(HEIGHT - nwell_margin(), 3)
 
     @property
     def hv_activ_bottom(self):
@@ -120,7 +140,7 @@ class Template:
         if left - self.lv_nwell_right < rule("NW.b1") - 1e-9:
             band = "lv band" if self.has_lv else "neighbour's band"
             problems.append(f"hv NWell at x = {left:.3f} is closer than NW.b1 to the {band} ending at {self.lv_nwell_right:.3f}")
-        lowest = snap_up(TAP_HALF + rule("NW.f"))
+        lowest = nwell_margin()
         if self.hv_nwell_bottom < lowest - 1e-9 or self.hv_nwell_top > HEIGHT - lowest + 1e-9:
             problems.append(f"hv NWell y span {self.hv_nwell_bottom:.3f} to {self.hv_nwell_top:.3f} comes within NW.f of a ptap1 strip")
         neighbour = self.width - NEIGHBOUR_OVERHANG

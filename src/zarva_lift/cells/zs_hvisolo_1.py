@@ -1,10 +1,10 @@
 import math
 from dataclasses import dataclass
 
-from ..devices import Stack, contact_row, gate_length, landing, poly_contact
+from ..devices import Stack, contact_row, gate_length, landing, landing_pad, poly_contact
 from ..geometry import Box, Canvas, snap, snap_up
 from ..rules import rule
-from ..template import HEIGHT, NEIGHBOUR_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TAP_HALF, Template, hv_activ_bottom
+from ..template import HEIGHT, NEIGHBOUR_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, Template, hv_activ_bottom, nwell_margin, sites_for
 
 
 @dataclass
@@ -30,7 +30,7 @@ def draw(sizes=None, name="zs_hvisolo_1"):
     pad_half = half_cut + rule("Cnt.d")
     strip = rule("M1.a") / 2
     rail_bottom = ROW_HEIGHT - RAIL_HALF
-    nwell_bottom = snap_up(TAP_HALF + rule("NW.f"))
+    nwell_bottom = nwell_margin()
     nwell_top = round(HEIGHT - nwell_bottom, 3)
     # without an lv column the oxide keeps the same distance from the side edges as from the rails
     gap_left = snap_up(max(NEIGHBOUR_OVERHANG + rule("NW.d1"), hv_activ_bottom()))
@@ -51,14 +51,11 @@ def draw(sizes=None, name="zs_hvisolo_1"):
         raise ValueError(f"NAND pmos ends at y = {nand_p.activ.y1:.3f}, closer than NW.c1 to the top of the VDDH NWell")
 
     # A and EN: gates joined across the gap, pins on pads left of the nmos
-    pin_width = rule("V1.a") + 2 * rule("V1.c1")
-    pin_height = snap_up(rule("M1.d") / pin_width)
     pad_x = snap(gap_left - rule("Cnt.e") - half_cut)
     for net, n_gate, p_gate in zip(("A", "EN"), nand_n.gate_boxes, nand_p.gate_boxes):
         canvas.rect("GatPoly", n_gate.x1 - 0.01, max(n_gate.y0, p_gate.y0), p_gate.x0 + 0.01, min(n_gate.y1, p_gate.y1))
         poly_contact(canvas, pad_x, n_gate.cy)
-        pin_bottom = snap(n_gate.cy - pin_height / 2)
-        canvas.pin("Metal1", net, Box(pad_x - pin_width / 2, pin_bottom, pad_x + pin_width / 2, pin_bottom + pin_height))
+        canvas.pin("Metal1", net, landing_pad(pad_x, n_gate.cy, vertical=False))
 
     # VSS up to the top rail
     canvas.rect("Metal1", n_vss.x0, n_vss.y0, n_vss.x1, HEIGHT)
@@ -128,10 +125,7 @@ def draw(sizes=None, name="zs_hvisolo_1"):
         canvas.rect("pSD", stack.activ.x0 - rule("pSD.i1"), stack.activ.y0 - rule("pSD.c"),
                     stack.activ.x1 + rule("pSD.i1"), stack.activ.y1 + rule("pSD.c"))
 
-    sites = math.ceil(max(nwell_right + rule("NW.b1") + NEIGHBOUR_OVERHANG,
-                          out_n.activ.x1 + rule("NW.d1") + NEIGHBOUR_OVERHANG,
-                          vss_strip + strip + m1_space / 2) / SITE_WIDTH - 1e-9)
-    frame = Template(sites, None, None, (nwell_left, nwell_right), p_right)
+    frame = Template(sites_for(canvas, nwell_right, out_n.activ.x1), None, None, (nwell_left, nwell_right), p_right)
     frame.draw(canvas)
     frame.vddh(canvas, track)
     return canvas

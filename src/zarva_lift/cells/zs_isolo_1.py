@@ -1,14 +1,11 @@
 import math
 from dataclasses import dataclass
 
-from ..devices import Stack, contact_row, end_region, gate_length, landing, long_gate_nmos, poly_contact, single_gate
+from ..devices import Stack, contact_row, end_region, gate_length, landing, landing_pad, long_gate_nmos, poly_contact, single_gate
 from ..geometry import Box, Canvas, check_spacing, snap, snap_up
 from ..rules import rule
-from ..template import BAND, BAND_OVERHANG, HEIGHT, NEIGHBOUR_OVERHANG, PSD_BANDS, PSD_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TAP_HALF, Template, hv_activ_bottom, tgo_bottom
-from .zs_lsup_1 import metal_right
-
-# a kit cell on the left may have N+ Activ Act.b/2 from its edge
-NEIGHBOUR_ACTIV = 0.105
+from ..template import (BAND, BAND_OVERHANG, HEIGHT, PSD_BANDS, PSD_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH,
+                        TAP_HALF, Template, edge_activ, hv_activ_bottom, nwell_margin, sites_for, tgo_bottom)
 
 
 @dataclass
@@ -42,7 +39,7 @@ def draw(sizes=None, name="zs_isolo_1"):
     # lv NOR and A inverter in the lower row, gates A | ISO | A_N shared by both stacks
     # pmos A_N | A | VDD | ISO | XP | A_N | X, nmos A_N | A | VSS | ISO | X | A_N | VSS
     # MP3 sits next to VDD, because XP between MP2 and an MP3 turned off would float above VDD on MP2's charge
-    lv_left = snap_up(max(rule("Act.b") / 2, rule("pSD.c") - PSD_OVERHANG))
+    lv_left = edge_activ()
     n_bottom = snap_up(PSD_BANDS[0][1] + rule("pSD.j"))
     nmos = Stack("lv_nmos", (lv_left, n_bottom), sizes.lv_n, ["A", "ISO", "A_N"]).place(canvas)
     ntap_bottom = ROW_HEIGHT - TAP_HALF
@@ -78,15 +75,15 @@ def draw(sizes=None, name="zs_isolo_1"):
     if an_y + pad_half + rule("Gat.d") > pmos.activ.y0 + 1e-9:
         raise ValueError("A_N pad too close to the lv pmos")
     poly_contact(canvas, a_x, channel_y)
-    canvas.pin("Metal1", "A", Box(a_x - landing_half, channel_y - pin_height / 2, a_x + landing_half, channel_y + pin_height / 2))
+    canvas.pin("Metal1", "A", landing_pad(a_x, channel_y))
     poly_contact(canvas, an_x, an_y)
-    an_pad = canvas.rect("Metal1", an_x - landing_half, an_y - pin_height / 2, an_x + landing_half, an_y + pin_height / 2)
+    an_pad = canvas.rect("Metal1", landing_pad(an_x, an_y))
     check_spacing([an_pad], [p_x], m1_space, "A_N pad and the X drain of the pmos")
 
     # A_N: both drains and the pad joined on Metal2, because the channel has no room for it on Metal1
     n_via_y, p_via_y = n_an.cy, p_an.cy
     for region in (n_an, p_an):
-        canvas.rect("Metal1", region.cx - landing_half, region.cy - pin_height / 2, region.cx + landing_half, region.cy + pin_height / 2)
+        canvas.rect("Metal1", landing_pad(region.cx, region.cy))
     landing(canvas, n_an.cx, n_via_y)
     landing(canvas, p_an.cx, p_via_y)
     landing(canvas, an_x, an_y)
@@ -98,14 +95,15 @@ def draw(sizes=None, name="zs_isolo_1"):
     tap_length = snap_up(2 * rule("Cnt.c") + rule("Cnt.a"))
     tap_height = snap_up(rule("Act.d") / tap_length)
     tap_space = max(rule("Act.b"), rule("pSD.d1") + rule("pSD.c"))
-    nwell_top = round(HEIGHT - snap_up(TAP_HALF + rule("NW.f")), 3)
+    nwell_top = round(HEIGHT - nwell_margin(), 3)
     line_y = snap(nwell_top - rule("NW.e1") - tap_height - tap_space - gate_length("hv_pmos") - end)
     stack_bottom = snap(line_y - end)
 
     # MP0 in the VDD band, far enough in for the oxide and for its own NWell above the band
     oxide_left = tgo_bottom()
-    # NWell that rises above the band keeps NW.d from a kit neighbour's nmos and NW.b from a mirrored copy's
-    band_rise_left = snap_up(max(rule("NW.d") - NEIGHBOUR_ACTIV, rule("NW.b") / 2))
+    # NWell that rises above the band keeps NW.d from a kit neighbour's nmos, which may lie Act.b/2 from
+    # the edge, and NW.b from a mirrored copy's
+    band_rise_left = snap_up(max(rule("NW.d") - rule("Act.b") / 2, rule("NW.b") / 2))
     mp0 = Stack("hv_pmos", (snap_up(max(oxide_left + rule("TGO.c"), band_rise_left + rule("NW.c1"))), stack_bottom),
                 sizes.iso_p, ["ISO_N"], horizontal=True).place(canvas)
     mp0_vdd, mp0_iso = mp0.regions
@@ -245,7 +243,7 @@ def draw(sizes=None, name="zs_isolo_1"):
     if pin_x + landing_half + m1_space > isoh_metal.x0 + 1e-9 and pin_y - pin_height / 2 < isoh_metal.y1 + m1_space:
         raise ValueError("ISO_N pin too close to the clamp's pad")
     poly_contact(canvas, pin_x, pin_y)
-    canvas.pin("Metal1", "ISO_N", Box(pin_x - landing_half, pin_y - pin_height / 2, pin_x + landing_half, pin_y + pin_height / 2))
+    canvas.pin("Metal1", "ISO_N", landing_pad(pin_x, pin_y))
 
     # VDDH: MP4's source and the ntap, to the track nearest MP4
     canvas.rect("Metal1", mp4_vddh.x0, mp4_vddh.y0, mp4_vddh.x1, mp4_vddh.y1)
@@ -263,10 +261,7 @@ def draw(sizes=None, name="zs_isolo_1"):
         canvas.rect("pSD", device.activ.x0 - rule("pSD.i1"), device.activ.y0 - rule("pSD.c"),
                     device.activ.x1 + rule("pSD.i1"), device.activ.y1 + rule("pSD.c"))
 
-    sites = math.ceil(max(nwell_right + rule("NW.b1") + NEIGHBOUR_OVERHANG,
-                          max(mn4.activ.x1, vss_activ.x1, vdd_activ.x1) + NEIGHBOUR_OVERHANG + rule("NW.d1"),
-                          metal_right(canvas) + m1_space / 2) / SITE_WIDTH - 1e-9)
-    frame = Template(sites, None, None, (nwell_left, nwell_right), mn4.activ.x1, (well_bottom, nwell_top), tgo_notch=notch)
+    frame = Template(sites_for(canvas, nwell_right, max(mn4.activ.x1, vss_activ.x1, vdd_activ.x1)), None, None, (nwell_left, nwell_right), mn4.activ.x1, (well_bottom, nwell_top), tgo_notch=notch)
     frame.draw(canvas)
     frame.vddh(canvas, track)
     return canvas

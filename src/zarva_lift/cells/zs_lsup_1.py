@@ -4,7 +4,8 @@ from dataclasses import dataclass
 from ..devices import Stack, contact, contact_row, landing, long_gate_nmos, poly_contact
 from ..geometry import Box, Canvas, check_spacing, snap, snap_up
 from ..rules import rule
-from ..template import BAND, BAND_OVERHANG, HEIGHT, NEIGHBOUR_OVERHANG, PSD_BANDS, PSD_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TAP_HALF, Template, hv_activ_bottom
+from ..template import (BAND, BAND_OVERHANG, HEIGHT, NEIGHBOUR_OVERHANG, PSD_BANDS, PSD_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH,
+                        TAP_HALF, Template, edge_activ, hv_activ_bottom, nwell_margin, sites_for)
 
 
 @dataclass
@@ -17,14 +18,6 @@ class Sizes:
     keeper_n_length: float = 0.45
     out_n_finger: float = 0.40
     out_p_finger: float = 0.56
-
-
-
-
-
-
-
-
 
 
 def clear_of_band(lv, bottom):
@@ -48,7 +41,7 @@ def chain_left(lv, na_x):
 def input_column(canvas, sizes):
     """The lv input inverter at the left edge, in an NWell band of its own that reaches up to an
     ntap1 under the VDD rail. The band stays short, so the VDDH NWell can start close above it."""
-    lv_left = snap_up(max(rule("Act.b") / 2, rule("pSD.c") - PSD_OVERHANG))
+    lv_left = edge_activ()
     a_bottom = snap_up(TAP_HALF + rule("Gat.d"))
     a_bar = (a_bottom, snap(a_bottom + rule("Gat.a")))
     n_bottom = snap_up(max(a_bar[1] + rule("Gat.d"), PSD_BANDS[0][1] + rule("pSD.j")))
@@ -123,7 +116,7 @@ def core(canvas, sizes, output=True):
     p_right = out_p.activ.x1
     canvas.rect("GatPoly", gate_nb.x1 - 0.01, gate_nb.y0, p_gate_low.x0 + 0.01, gate_nb.y1)
     nwell_right = snap_up(p_right + rule("NW.c1"))
-    nwell_top = round(HEIGHT - snap_up(TAP_HALF + rule("NW.f")), 3)
+    nwell_top = round(HEIGHT - nwell_margin(), 3)
     if keeper.activ.y1 + rule("NW.c1") > nwell_top + 1e-9:
         raise ValueError("keeper does not fit under the top of the VDDH NWell")
 
@@ -222,7 +215,6 @@ def core(canvas, sizes, output=True):
         "notch": lv["notch"],
         "p_right": p_right,
         "right_edge": max(right_edge, chain.x1),
-        "metal_right": metal_right(canvas),
         "track": track,
     }
 
@@ -288,22 +280,13 @@ def pull_downs(canvas, sizes, lv, nb_x, na_x, na_stub_top, well_bottom):
     return chain.activ
 
 
-def metal_right(canvas):
-    return max(box.x1 for box in canvas.shapes["Metal1"] if box.y0 > RAIL_HALF and box.y1 < HEIGHT - RAIL_HALF)
-
-
-
-
 def draw(sizes=None, name="zs_lsup_1"):
     sizes = sizes or Sizes()
     canvas = Canvas(name)
     placed = core(canvas, sizes)
     nwell_left, nwell_bottom, nwell_right, nwell_top = placed["nwell"]
-    sites = math.ceil(max(nwell_right + rule("NW.b1") + NEIGHBOUR_OVERHANG,
-                          placed["right_edge"] + NEIGHBOUR_OVERHANG + rule("NW.d1"),
-                          placed["metal_right"] + rule("M1.b") / 2) / SITE_WIDTH - 1e-9)
-    frame = Template(sites, None, None, (nwell_left, nwell_right), placed["p_right"], (nwell_bottom, nwell_top),
-                     tgo_notch=placed["notch"])
+    frame = Template(sites_for(canvas, nwell_right, placed["right_edge"]), None, None, (nwell_left, nwell_right),
+                     placed["p_right"], (nwell_bottom, nwell_top), tgo_notch=placed["notch"])
     frame.draw(canvas)
     frame.vddh(canvas, placed["track"])
     return canvas

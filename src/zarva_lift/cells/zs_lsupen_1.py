@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from ..devices import Stack, contact, end_region, gate_length, landing, long_gate_nmos, poly_contact, shared_region, single_gate
 from ..geometry import Box, Canvas, check_spacing, snap, snap_up
 from ..rules import rule
-from ..template import HEIGHT, NEIGHBOUR_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TAP_HALF, Template
+from ..template import HEIGHT, NEIGHBOUR_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, Template, nwell_margin, sites_for
 from . import zs_lsup_1
 from .zs_lsup_1 import chain_left, clear_of_band, input_column, pull_downs
 
@@ -15,10 +15,6 @@ class Sizes(zs_lsup_1.Sizes):
     out_n: float = 0.80
     enable_p: float = 0.30
     enable_n: float = 0.30
-
-
-
-
 
 
 def draw(sizes=None, name="zs_lsupen_1"):
@@ -45,7 +41,7 @@ def draw(sizes=None, name="zs_lsupen_1"):
     stack_bottom = snap_up(max(enable_bottom + sizes.enable_p + rule("Gat.c") + poly_clear,
                                low_line_y + half_cut + rule("Cnt.c") + max(rule("Act.b"), rule("pSD.d1") + rule("pSD.c"))))
     well_bottom = snap(stack_bottom - rule("NW.c1"))
-    nwell_top = round(HEIGHT - snap_up(TAP_HALF + rule("NW.f")), 3)
+    nwell_top = round(HEIGHT - nwell_margin(), 3)
 
     # VDDH NWell as far left as NW.b1 from the lv band and the neighbour's band allows
     nwell_left = clear_of_band(lv, well_bottom)
@@ -208,10 +204,7 @@ def draw(sizes=None, name="zs_lsupen_1"):
                 enable_bottom + sizes.enable_p + rule("pSD.i1"))
 
     right_edge = max(out_n.activ.x1, n6_activ.x1, chain.x1)
-    sites = math.ceil(max(nwell_right + spacing + NEIGHBOUR_OVERHANG,
-                          right_edge + NEIGHBOUR_OVERHANG + rule("NW.d1"),
-                          zs_lsup_1.metal_right(canvas) + m1_space / 2) / SITE_WIDTH - 1e-9)
-    frame = Template(sites, None, None, (nwell_left, nwell_right), p_right, (well_bottom, nwell_top),
+    frame = Template(sites_for(canvas, nwell_right, right_edge), None, None, (nwell_left, nwell_right), p_right, (well_bottom, nwell_top),
                      tgo_notch=lv["notch"])
     frame.draw(canvas)
     frame.vddh(canvas, track)
