@@ -11,7 +11,15 @@ VSS VSS 0 0
 VA_STATE a_state 0 PWL(0 0 1.03m 0 1.0300001m 1 1.05m 1 1.0500001m 0 1.06m 0 1.0600001m 1
 + 1.08m 1 1.0800001m 0 1.11m 0 1.1100001m 1 2.15m 1 2.1500001m 0 2.41m 0 2.4100001m 1)
 VEN_STATE en_state 0 PWL(0 0 1.04m 0 1.0400001m 1 1.07m 1 1.0700001m 0)
+* the flip-flop is reset until 1.02 ms, then CLK captures A at 1.035, 1.055, 1.065, 1.09 and 1.115 ms,
+* so that Q is 1, 0, 1, 0 and 1, and it keeps 1 through the core-off mode
+VRB_STATE rb_state 0 PWL(0 0 1.02m 0 1.0200001m 1)
+VCLK_STATE clk_state 0 PWL(0 0 1.035m 0 1.0350001m 1 1.0375m 1 1.0375001m 0 1.055m 0 1.0550001m 1
++ 1.0575m 1 1.0575001m 0 1.065m 0 1.0650001m 1 1.0675m 1 1.0675001m 0 1.09m 0 1.0900001m 1
++ 1.0925m 1 1.0925001m 0 1.115m 0 1.1150001m 1 1.1175m 1 1.1175001m 0)
 BA A 0 V = v(VDD) * v(a_state)
+BCLK CLK 0 V = v(VDD) * v(clk_state)
+BRB RESET_B 0 V = v(VDD) * v(rb_state)
 BEN EN 0 V = v(VDDH) * v(en_state)
 BA_H A_H 0 V = v(VDDH) * v(a_state)
 
@@ -27,11 +35,13 @@ Xlsupen A EN X_LSUPEN VDD VDDH VSS zs_lsupen_1
 Xisolo A EN X_ISOLO VDD VDDH VSS zs_isolo_1
 * A_H is A at VDDH level
 Xhvisolo A_H EN X_HVISOLO VDD VDDH VSS zs_hvisolo_1
+Xlsdfrbp CLK A RESET_B Q_LSDFRBP Q_N_LSDFRBP VDD VDDH VSS zs_lsdfrbp_1
 
 CL_LSUP X_LSUP 0 10f
 CL_LSUPEN X_LSUPEN 0 10f
 CL_ISOLO X_ISOLO 0 10f
 CL_HVISOLO X_HVISOLO 0 10f
+CL_LSDFRBP Q_LSDFRBP 0 10f
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-zs_lsup_1 and zs_lsupen_1 settled output levels, 10 fF loads
+zs_lsup_1, zs_lsupen_1 and zs_lsdfrbp_1 settled output levels, 10 fF loads
 
 Xdut A X VDD VDDH VSS zs_lsup_1
 VDD VDD 0 {vdd}
@@ -11,6 +11,14 @@ VA A 0 PWL(0 0 1n 0 1.2n {vdd} 11n {vdd} 11.2n 0)
 Xlsupen A_LSUPEN VDDH X_LSUPEN VDD VDDH VSS zs_lsupen_1
 CL_LSUPEN X_LSUPEN 0 10f
 VA_LSUPEN A_LSUPEN 0 PWL(0 0 1n 0 1.2n {vdd} 11n {vdd} 11.2n 0)
+
+* reset until 0.5 ns, D captured high at 2 ns and low at 12 ns
+Xlsdfrbp CLK_FF D_FF RESET_B_FF Q_FF Q_N_FF VDD VDDH VSS zs_lsdfrbp_1
+CL_FF Q_FF 0 10f
+CL_FF_N Q_N_FF 0 10f
+VRESET_B_FF RESET_B_FF 0 PWL(0 0 0.5n 0 0.7n {vdd})
+VCLK_FF CLK_FF 0 PULSE(0 {vdd} 2n 0.2n 0.2n 4.8n 10n)
+VD_FF D_FF 0 PWL(0 {vdd} 9n {vdd} 9.2n 0)
 
 .control
 set num_threads=1
@@ -31,6 +39,13 @@ let lsupen_high_gap = (vddh_v - lsupen_high_v) * 1e3
 let lsupen_low = lsupen_low_v * 1e3
 echo lsupen_high_gap_mv = $&lsupen_high_gap
 echo lsupen_low_mv = $&lsupen_low
+
+meas tran lsdfrbp_high_v find v(q_ff) at=10.9n
+meas tran lsdfrbp_low_v find v(q_ff) at=20.9n
+let lsdfrbp_high_gap = (vddh_v - lsdfrbp_high_v) * 1e3
+let lsdfrbp_low = lsdfrbp_low_v * 1e3
+echo lsdfrbp_high_gap_mv = $&lsdfrbp_high_gap
+echo lsdfrbp_low_mv = $&lsdfrbp_low
 .endc
 
 .end

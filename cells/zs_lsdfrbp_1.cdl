@@ -33,15 +33,15 @@ MN12 RST RESET_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * hv pull-downs of the capturing latch
 MN13 L_N SET VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1
 MN14 L CLR VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1
-MN15 L RST VSS VSS sg13_hv_nmos w=3.0u l=0.45u ng=2 m=1
+MN15 L RST VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1
 * capturing latch: cross-coupled hv inverters on VDDH, L follows Q
 MP16 L L_N VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 MN16 L L_N VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 MP17 L_N L VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 MN17 L_N L VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 * output buffers on VDDH
-MP18 Q L_N VDDH VDDH sg13_hv_pmos w=1.12u l=0.4u ng=2 m=1
-MN18 Q L_N VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=2 m=1
-MP19 Q_N L VDDH VDDH sg13_hv_pmos w=1.12u l=0.4u ng=2 m=1
-MN19 Q_N L VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=2 m=1
+MP18 Q L_N VDDH VDDH sg13_hv_pmos w=0.56u l=0.4u ng=1 m=1
+MN18 Q L_N VSS VSS sg13_hv_nmos w=0.4u l=0.45u ng=1 m=1
+MP19 Q_N L VDDH VDDH sg13_hv_pmos w=0.56u l=0.4u ng=1 m=1
+MN19 Q_N L VSS VSS sg13_hv_nmos w=0.4u l=0.45u ng=1 m=1
 .ENDS zs_lsdfrbp_1

@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
-from stand_ins import switch_and
+from stand_ins import flop, switch_and
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ".param vdd=1.08 vddh=3.0\n"
@@ -229,22 +229,35 @@ def test_gate_bench_prints_no_energy_past_an_abort(bench, tmp_path):
 
 # swing
 
-@pytest.mark.parametrize("lsup,lsupen", [((0.003, 2.995), (0.007, 2.999)), ((0.007, 2.999), (0.003, 2.995))])
-def test_swing_bench_reports_gap_and_low_level(lsup, lsupen, tmp_path):
-    cells = delay_cell("zs_lsup_1", LSUP_PORTS, 100e-12, 100e-12, *lsup) + and_cell(*lsupen)
+@pytest.mark.parametrize("lsup,lsupen,lsdfrbp", [
+    ((0.003, 2.995), (0.007, 2.999), (0.005, 2.991)),
+    ((0.007, 2.999), (0.005, 2.991), (0.003, 2.995)),
+])
+def test_swing_bench_reports_gap_and_low_level(lsup, lsupen, lsdfrbp, tmp_path):
+    cells = delay_cell("zs_lsup_1", LSUP_PORTS, 100e-12, 100e-12, *lsup) + and_cell(*lsupen) + flop(low=lsdfrbp[0], high=lsdfrbp[1])
     figures = run_bench("swing.sp", cells, tmp_path)
-    for prefix, (low, high) in (("lsup", lsup), ("lsupen", lsupen)):
+    for prefix, (low, high) in (("lsup", lsup), ("lsupen", lsupen), ("lsdfrbp", lsdfrbp)):
         assert figures[f"{prefix}_high_gap_mv"] == pytest.approx([(VDDH - high) * 1e3], abs=0.05)
         assert figures[f"{prefix}_low_mv"] == pytest.approx([low * 1e3], abs=0.05)
 
 
+# a flip-flop that misses the second edge leaves Q high where the bench reads it low
+def test_swing_bench_reads_the_flip_flop_after_each_edge(tmp_path):
+    cells = (delay_cell("zs_lsup_1", LSUP_PORTS, 100e-12, 100e-12, 0.003, 2.995) + and_cell(0.007, 2.999)
+             + flop(low=0.0, high=3.0, rise=300e-12, fall=12e-9))
+    figures = run_bench("swing.sp", cells, tmp_path)
+    assert figures["lsdfrbp_high_gap_mv"] == pytest.approx([0.0], abs=0.05)
+    assert figures["lsdfrbp_low_mv"] == pytest.approx([3000.0], abs=0.05)
+
+
 def test_swing_bench_prints_nothing_past_an_abort(tmp_path):
     cells = delay_cell("zs_lsup_1", LSUP_PORTS, 100e-12, 100e-12, 0.003, 2.995)
-    cells += and_cell(0.007, 2.999, extra=abort_at("15n"))
+    cells += and_cell(0.007, 2.999, extra=abort_at("15n")) + flop()
     figures = run_bench("swing.sp", cells, tmp_path)
     assert figures["lsupen_high_gap_mv"] == pytest.approx([1.0], abs=0.05)
     assert "lsupen_low_mv" not in figures
     assert "lsup_low_mv" not in figures
+    assert "lsdfrbp_low_mv" not in figures
 
 
 # power-up

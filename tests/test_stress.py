@@ -145,6 +145,7 @@ def stand_in_cells(isolo="XPROBE A VSS VSS VSS sg13_lv_nmos"):
     cells += cell("zs_lsupen_1", LSUPEN_PORTS, "XPROBE EN VSS VSS VSS sg13_lv_nmos")
     cells += cell("zs_isolo_1", ISOLO_PORTS, isolo)
     cells += cell("zs_hvisolo_1", ISOLO_PORTS.replace("ISO_N", "EN"), "RLOAD X VSS 1meg")
+    cells += cell("zs_lsdfrbp_1", "CLK D RESET_B Q Q_N VDD VDDH VSS", "XPROBE CLK VSS VSS VSS sg13_lv_nmos")
     return cells
 
 
@@ -162,6 +163,10 @@ def test_bench_windows_hold_the_modes(tmp_path, capsys):
     assert figures["lsupen_normal_mv"] == pytest.approx(VDDH * 1e3, abs=0.1)
     for mode in ("vddh_first", "core_off", "vddh_ramp"):
         assert figures[f"lsupen_{mode}_mv"] == pytest.approx(0, abs=0.1)
+    # CLK pulses at VDD in the normal mode and stays low once VDD is back after the core-off mode
+    assert figures["lsdfrbp_vddh_first_mv"] == pytest.approx(0, abs=0.1)
+    assert figures["lsdfrbp_normal_mv"] == pytest.approx(VDD * 1e3, abs=0.1)
+    assert figures["lsdfrbp_vddh_ramp_mv"] == pytest.approx(0, abs=0.1)
 
 
 def test_bench_sees_a_vddh_level_signal_on_an_lv_gate(tmp_path, capsys):

@@ -1,0 +1,200 @@
+import argparse
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .sizing import CORNERS, JOBS, MeasureError, figures, header, ngspice
+
+ROOT = Path(__file__).resolve().parents[3]
+SCHEMATIC = ROOT / "cells" / "zs_lsdfrbp_1.cdl"
+STUDY_CORNERS = ("tt", "ss", "skew", "skew_sf")
+STEPS = 8
+VDD_RANGE = (0.6, 1.08)
+HOLD_RANGE_NS = (0.0, 3.0)
+
+# D is 1, 0, 1 at the CLK edges of 3, 13 and 23 ns; RESET_B is low from 32 to 35 ns while CLK rises at 33 ns with D high
+TRANSIENT = """\
+VDD VDD 0 {vdd}
+VDDH VDDH 0 {vddh}
+VSS VSS 0 0
+.param tramp = {100e-12 / 0.6}
+VCLK CLK 0 PULSE(0 {vdd} 3n {tramp} {tramp} {5n - tramp} 10n)
+VD D 0 PWL(0 {vdd} 8n {vdd} {8n + tramp} 0 18n 0 {18n + tramp} {vdd})
+VR RESET_B 0 PWL(0 0 1n 0 {1n + tramp} {vdd} 32n {vdd} {32n + tramp} 0 35n 0 {35n + tramp} {vdd})
+Xdut CLK D RESET_B Q Q_N VDD VDDH VSS zs_lsdfrbp_1
+CQ Q 0 10f
+.control
+set num_threads=1
+tran 1p 36n 0 10p
+let half = v(vdd)[0] / 2
+let halfh = v(vddh)[0] / 2
+meas tran rise trig v(clk) val=$&half rise=1 targ v(q) val=$&halfh rise=1
+meas tran fall trig v(clk) val=$&half rise=2 targ v(q) val=$&halfh fall=1
+meas tran pulse trig v(xdut.set) val=$&half rise=1 targ v(xdut.set) val=$&half fall=1
+meas tran write trig v(xdut.set) val=$&half rise=1 targ v(xdut.l) val=$&halfh rise=1
+meas tran q_first find v(q) at=12.9n
+meas tran q_second find v(q) at=22.9n
+meas tran q_third find v(q) at=31.9n
+meas tran q_reset max v(q) from=33.5n to=34.9n
+.endc
+"""
+
+# Q starts low, D rises 2 ns before the CLK edge at 3 ns and falls {hold} after CLK crosses half of VDD
+HOLD = """\
+VDD VDD 0 {vdd}
+VDDH VDDH 0 {vddh}
+VSS VSS 0 0
+.param tramp = {100e-12 / 0.6}
+.param cross = {3n + tramp / 2}
+VCLK CLK 0 PWL(0 0 3n 0 {3n + tramp} {vdd})
+VD D 0 PWL(0 0 1n 0 {1n + tramp} {vdd} {cross + hold - tramp / 2} {vdd} {cross + hold + tramp / 2} 0)
+VR RESET_B 0 PWL(0 0 0.5n 0 {0.5n + tramp} {vdd})
+Xdut CLK D RESET_B Q Q_N VDD VDDH VSS zs_lsdfrbp_1
+CQ Q 0 10f
+.control
+set num_threads=1
+tran 1p 10n 0 10p
+meas tran q_end find v(q) at=9.9n
+.endc
+"""
+
+
+def devices(path=SCHEMATIC):
+    """(name, nodes, model, width um, length um, fingers) of every device in the CDL."""
+    found = []
+    for line in Path(path).read_text().splitlines():
+        if not line.startswith("M"):
+            continue
+        fields = line.split()
+        values = dict(field.split("=", 1) for field in fields[6:])
+        found.append((fields[0], " ".join(fields[1:5]), fields[5], float(values["w"].rstrip("u")),
+                      float(values["l"].rstrip("u")), int(values["ng"])))
+    if not found:
+        raise MeasureError(f"{path} holds no device")
+    return found
+
+
+def subckt(changes=None):
+    """The schematic with some devices resized: name -> (width, fingers) or (width, fingers, length)."""
+    changes = changes or {}
+    lines = [".subckt zs_lsdfrbp_1 CLK D RESET_B Q Q_N VDD VDDH VSS"]
+    for name, nodes, model, width, length, fingers in devices():
+        if name in changes:
+            width, fingers, *rest = changes[name]
+            length = rest[0] if rest else length
+        lines.append(f"X{name} {nodes} {model} w={width}u l={length}u ng={fingers}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def corner_header(corner, vdd=None):
+    text = header(corner)
+    if vdd is not None:
+        text = re.sub(r"vdd=[0-9.]+ ", f"vdd={vdd} ", text)
+    return text
+
+
+def transient(cell, corner, vdd=None):
+    values = figures(ngspice(f"* zs_lsdfrbp_1 at {corner}\n" + corner_header(corner, vdd) + cell + TRANSIENT + ".end\n"))
+    vddh = CORNERS[corner]["vddh"]
+    missing = [name for name in ("q_first", "q_second", "q_third", "q_reset") if name not in values]
+    if missing:
+        raise MeasureError(f"ngspice printed no {', '.join(missing)}")
+    result = {
+        "works": values["q_first"] > 0.9 * vddh and values["q_second"] < 0.1 * vddh
+        and values["q_third"] > 0.9 * vddh and values["q_reset"] < 0.1 * vddh,
+    }
+    for name in ("rise", "fall", "pulse", "write"):
+        result[name + "_ps"] = values[name] * 1e12 if name in values else None
+    pulse, write = result["pulse_ps"], result["write_ps"]
+    result["margin"] = pulse / write if pulse and write else None
+    return result
+
+
+def lowest_vdd(cell, corner):
+    """Lowest VDD at which the flip-flop captures both levels and resets, 8 bisection steps."""
+    low, high = VDD_RANGE
+    if not transient(cell, corner, high)["works"]:
+        return None
+    if transient(cell, corner, low)["works"]:
+        return low
+    for _ in range(STEPS):
+        middle = (low + high) / 2
+        if transient(cell, corner, middle)["works"]:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def keeps_old_value(cell, corner, hold_ns):
+    deck = (f"* zs_lsdfrbp_1 hold at {corner}\n" + corner_header(corner) + f".param hold={hold_ns}n\n" + cell
+            + HOLD + ".end\n")
+    values = figures(ngspice(deck))
+    if "q_end" not in values:
+        raise MeasureError("ngspice printed no q_end")
+    return values["q_end"] > 0.9 * CORNERS[corner]["vddh"]
+
+
+def hold_time(cell, corner):
+    """Least delay from CLK to a falling D at which the rising D is still captured, 8 bisection steps."""
+    low, high = HOLD_RANGE_NS
+    if not keeps_old_value(cell, corner, high):
+        return None
+    if keeps_old_value(cell, corner, low):
+        return low
+    for _ in range(STEPS):
+        middle = (low + high) / 2
+        if keeps_old_value(cell, corner, middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+STUDY = {
+    "drawn": {},
+    "outputs x2, reset 3.0": {"MP18": (1.12, 2), "MN18": (0.8, 2), "MP19": (1.12, 2), "MN19": (0.8, 2), "MN15": (3.0, 2)},
+    "outputs x2": {"MP18": (1.12, 2), "MN18": (0.8, 2), "MP19": (1.12, 2), "MN19": (0.8, 2)},
+    "reset 3.0": {"MN15": (3.0, 2)},
+    "chain L 0.13": {f"M{kind}{index}": (0.3, 1, 0.13) for kind in "PN" for index in (1, 2, 3)},
+    "chain L 0.5": {f"M{kind}{index}": (0.3, 1, 0.5) for kind in "PN" for index in (1, 2, 3)},
+    "keepers 0.45": {"MP16": (0.45, 1), "MP17": (0.45, 1)},
+    "pull-downs 3.0": {"MN13": (3.0, 2), "MN14": (3.0, 2)},
+    "NOR pmos 1.0": {name: (1.0, 1) for name in ("MP8", "MP9", "MP10", "MP11")},
+}
+
+
+def number(value, digits=0):
+    return "fail" if value is None else f"{value:.{digits}f}"
+
+
+def study():
+    runs = [(name, corner) for name in STUDY for corner in STUDY_CORNERS]
+    drawn = subckt()
+    with ThreadPoolExecutor(JOBS) as pool:
+        results = list(pool.map(lambda run: transient(subckt(STUDY[run[0]]), run[1]), runs))
+        lowest = pool.submit(lowest_vdd, drawn, "skew")
+        holds = {corner: pool.submit(hold_time, drawn, corner) for corner in ("ss", "tt")}
+        lowest, holds = lowest.result(), {corner: job.result() for corner, job in holds.items()}
+
+    print("design                 corner   rise_ps fall_ps pulse_ps write_ps margin works")
+    for (name, corner), result in zip(runs, results):
+        print(f"{name:22} {corner:8} {number(result['rise_ps']):>7} {number(result['fall_ps']):>7} "
+              f"{number(result['pulse_ps']):>8} {number(result['write_ps']):>8} {number(result['margin'], 2):>6} "
+              f"{result['works']}")
+    print()
+    print(f"lowest VDD that writes at skew (ss, VDDH 3.6 V, -40 C): {number(lowest, 3)} V")
+    for corner, value in holds.items():
+        print(f"hold time at {corner}: {number(value and value * 1e3)} ps")
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python -m zarva_lift.char.flop")
+    parser.parse_args()
+    study()
+
+
+if __name__ == "__main__":
+    main()

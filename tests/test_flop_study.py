@@ -1,0 +1,72 @@
+import pytest
+from stand_ins import flop as flop_stand_in
+
+from zarva_lift.char import flop
+from zarva_lift.char.sizing import MeasureError
+
+
+def test_devices_read_every_size_of_the_schematic():
+    devices = {name: rest for name, *rest in flop.devices()}
+    assert len(devices) == 35
+    assert devices["MP1"] == ["C1 CLK VDD VDD", "sg13_lv_pmos", 0.3, 0.75, 1]
+    assert devices["MN13"] == ["L_N SET VSS VSS", "sg13_hv_nmos", 4.0, 0.45, 2]
+
+
+def test_subckt_takes_width_fingers_and_length():
+    text = flop.subckt({"MN13": (3.0, 2), "MP1": (0.3, 1, 0.13)})
+    assert "XMN13 L_N SET VSS VSS sg13_hv_nmos w=3.0u l=0.45u ng=2" in text
+    assert "XMP1 C1 CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1" in text
+    assert "XMN14 L CLR VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2" in text
+
+
+def test_devices_fail_on_an_empty_schematic(tmp_path):
+    path = tmp_path / "empty.cdl"
+    path.write_text(".SUBCKT zs_lsdfrbp_1 CLK\n.ENDS\n")
+    with pytest.raises(MeasureError):
+        flop.devices(path)
+
+
+def fake_ngspice(monkeypatch, text):
+    monkeypatch.setattr(flop, "ngspice", lambda deck: text)
+
+
+LEVELS = {"q_first": 2.9, "q_second": 0.1, "q_third": 2.9, "q_reset": 0.1}
+
+
+@pytest.mark.parametrize("name,value,works", [
+    ("q_first", 2.69, False), ("q_first", 2.71, True),
+    ("q_second", 0.31, False), ("q_second", 0.29, True),
+    ("q_third", 2.69, False), ("q_reset", 0.31, False),
+])
+def test_transient_needs_each_level_within_ten_percent(monkeypatch, name, value, works):
+    values = dict(LEVELS, **{name: value})
+    fake_ngspice(monkeypatch, "\n".join(f"{key} = {number}" for key, number in values.items()))
+    assert flop.transient("", "ss")["works"] is works
+
+
+def test_transient_keeps_the_edges_apart(monkeypatch):
+    text = "\n".join(f"{key} = {number}" for key, number in LEVELS.items())
+    fake_ngspice(monkeypatch, text + "\nrise = 4e-10\nfall = 9e-10\npulse = 1.2e-9\nwrite = 6e-10\n")
+    result = flop.transient("", "ss")
+    assert (result["rise_ps"], result["fall_ps"]) == pytest.approx((400, 900))
+    assert result["margin"] == pytest.approx(2.0)
+
+
+def test_transient_fails_on_a_missing_level(monkeypatch):
+    fake_ngspice(monkeypatch, "q_first = 2.9\nq_second = 0.1\nq_third = 2.9\n")
+    with pytest.raises(MeasureError, match="q_reset"):
+        flop.transient("", "ss")
+
+
+# the bisections against stand-ins in XSPICE gates, whose limits are known
+
+def test_hold_time_matches_the_delay_of_a_stand_in():
+    # the stand-in samples D 200 ps after CLK crosses half of VDD; eight steps over 3 ns resolve 11.7 ps
+    cell = flop_stand_in(threshold=1.08 / 2, clock_delay=200e-12)
+    assert 0.200 <= flop.hold_time(cell, "ss") <= 0.200 + 3.0 / 256 + 0.002
+
+
+def test_lowest_vdd_matches_the_threshold_of_a_stand_in():
+    # CLK, D and RESET_B swing to VDD, and the stand-in reads them at 0.85 V
+    cell = flop_stand_in(threshold=0.85, powered_above=0.85, high=3.6)
+    assert 0.85 <= flop.lowest_vdd(cell, "skew") <= 0.85 + 0.48 / 256 + 0.002
