@@ -968,3 +968,219 @@ Layout
 The VDDH NWell runs the full height of the cell from x = 2.14 to 3.94 um, between the two gaps. The NAND sits in the upper row with horizontal gates. The series nmos (X_N, A, N1, EN, VSS from the bottom) lie in the left gap and the parallel pmos (X_N, A, VDDH, EN, X_N) in the NWell beside them. Each gate line of the nmos runs on across the gap to the pmos gate of the same input, and the A and EN pins are pads on the left ends of these lines. N1 has no contact. The inverter sits in the lower row with two horizontal gate lines, MP3 in the NWell above the hv ntap1 (VDDH, X, VDDH from the bottom) and MN3 in the right gap (VSS, X, VSS). MN3's longer gates overlap MP3's with the tops of both stacks level. X_N runs in one Metal1 line from the nmos drain to the lower pmos drain and up a strip to the upper one, and crosses the VDD rail on a GatPoly column right of the pmos, which joins both gate lines of the inverter. The X pin is the Metal1 bar over the middle drains of MP3 and MN3, and MN3's upper source reaches VSS on a strip right of it. The VDDH track is at x = 3.12 um (k = 6), with Via1 landings on the joined source of MP1 and MP2, on the ntap1, which is joined in Metal1 to MP3's lower source, and on MP3's upper source. No Metal2 is used besides the track and its vias.
 
 The cell is 13 sites, the narrowest in which these sizes fit without an lv column. The left gap holds the 0.6 um nmos at NW.d1 from the left neighbour's band and from the NWell, which puts the NWell's left edge at 0.30 + 0.62 + 0.60 + 0.62 = 2.14 um. The NWell encloses the 0.56 um fingers of MP3 and the NAND pmos by NW.c1 (0.62 um) on both sides, and the right gap must be at least NW.b1 plus 0.30 um (2.10 um) wide, 6.04 um in all, which rounds up to 13 sites (6.24 um). MN3's 0.40 um fingers and its VSS strip fill the right gap. A 12-site cell (5.76 um) would leave room, beside the neighbours' bands, for P+ Activ only 0.32 um wide in the NWell and for gap nmos only 0.58 um wide, which these sizes exceed. The output stage takes its width in two fingers stacked in y, which is why it fits the 13 sites that single 0.8 and 1.12 um fingers would push to 15.
+
+zs_lsdfrbp_1
+------------
+
+zs_lsdfrbp_1 is a rising-edge D flip-flop with an active-low asynchronous reset that takes D, CLK and RESET_B at VDD and drives Q and Q_N at VDDH. It replaces a register bit followed by a level shifter in the path from the 1.2 V core into the 3.3 V domain, and its state survives while VDD is at 0 V.
+
+The cell is split as a pulsed flip-flop is: a pulse generator on VDD and a capturing latch on VDDH (Theory of Clocked Storage Elements, section 2.2, Fig. 2.9, Fig. 2.11a and Fig. 2.17). CLK passes through three long-gate inverters (MP1 to MN3) into a NAND with CLK itself (MP4, MP5, MN4, MN5), so that P_N is low for about three inverter delays after each rising edge of CLK. During that pulse MP9 passes DR, a buffered copy of D, onto the pulse line SET, and MP10 passes DB, the inverse of D, onto the pulse line CLR. Between pulses MN9 and MN11 hold both lines low. SET drives the hv pull-down MN14 on L_N and CLR drives MN15 on L. L and L_N are the nodes of two cross-coupled hv inverters on VDDH (MP17, MN17, MP18, MN18), so both nodes are driven while the pulse lines are idle. Q is an hv inverter of L_N and Q_N one of L (MP19, MN19, MP20, MN20).
+
+DB comes from a NAND of D and RESET_B (MP6, MP7, MN6, MN7) and DR from an inverter of DB (MP8, MN8). Their pull-ups carry the current that charges a pulse line, so they are as wide as the pass pmos. While RESET_B is low, DB is high and DR low, so no SET pulse can fight the reset. RESET_B also drives an lv inverter on VDD (MP11, MN13) whose output RST drives a third hv pull-down, MN16, on L. While VDD is at 0 V, RST, SET and CLR are all at 0 V and the latch keeps its state on VDDH alone, with D, CLK and RESET_B at 0 V. The reset is therefore released, not asserted, while the core is off.
+
+No lv device is connected to a VDDH-level net, because SET, CLR and RST reach only hv gates. Each fast CLK edge couples charge into C1 through the long gates of MP1 and MN1, and the gate capacitor MC1 on C1 takes most of it (Sizing). The pulse lines are driven through the pass pmos from DR and DB rather than through a series pmos stack, so that no inner node of the gating floats between two off devices.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - level
+     - layer
+     - description
+   * - CLK
+     - input
+     - VDD
+     - Metal1
+     - clock, D is captured at the rising edge
+   * - D
+     - input
+     - VDD
+     - Metal1
+     - data input
+   * - RESET_B
+     - input
+     - VDD
+     - Metal1
+     - asynchronous reset, Q at VSS while low
+   * - Q
+     - output
+     - VDDH
+     - Metal1
+     - data output
+   * - Q_N
+     - output
+     - VDDH
+     - Metal1
+     - inverted data output
+   * - VDD
+     - inout
+     - 1.2 V
+     - Metal1
+     - core supply, middle rail
+   * - VDDH
+     - inout
+     - 3.3 V
+     - Metal2
+     - high supply, on the template's VDDH track
+   * - VSS
+     - inout
+     - 0 V
+     - Metal1
+     - bottom and top rails
+
+Devices
+~~~~~~~
+
+Every device has m=1. W is the total width of all fingers, and only MN14, MN15 and MN16 have two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - model
+     - drain, gate, source
+     - W (um)
+     - L (um)
+     - function
+   * - MP1, MP2, MP3
+     - sg13_lv_pmos
+     - C1, CLK, VDD; C2, C1, VDD; C3, C2, VDD
+     - 0.3
+     - 0.5
+     - pulse chain
+   * - MN1, MN2, MN3
+     - sg13_lv_nmos
+     - C1, CLK, VSS; C2, C1, VSS; C3, C2, VSS
+     - 0.3
+     - 0.5
+     - pulse chain
+   * - MC1
+     - sg13_lv_nmos
+     - VSS, C1, VSS
+     - 2.0
+     - 1.0
+     - capacitor on C1
+   * - MP4, MP5
+     - sg13_lv_pmos
+     - P_N, CLK, VDD; P_N, C3, VDD
+     - 0.5
+     - 0.13
+     - pulse NAND
+   * - MN4, MN5
+     - sg13_lv_nmos
+     - P_N, CLK, N4; N4, C3, VSS
+     - 1.0
+     - 0.13
+     - pulse NAND
+   * - MP6
+     - sg13_lv_pmos
+     - DB, D, VDD
+     - 2.0
+     - 0.13
+     - data NAND, source of CLR
+   * - MP7
+     - sg13_lv_pmos
+     - DB, RESET_B, VDD
+     - 0.5
+     - 0.13
+     - data NAND
+   * - MN6, MN7
+     - sg13_lv_nmos
+     - DB, D, N6; N6, RESET_B, VSS
+     - 0.5
+     - 0.13
+     - data NAND
+   * - MP8
+     - sg13_lv_pmos
+     - DR, DB, VDD
+     - 2.0
+     - 0.13
+     - data inverter, source of SET
+   * - MN8
+     - sg13_lv_nmos
+     - DR, DB, VSS
+     - 1.0
+     - 0.13
+     - data inverter
+   * - MP9
+     - sg13_lv_pmos
+     - SET, P_N, DR
+     - 2.0
+     - 0.13
+     - passes DR onto SET during the pulse
+   * - MN9, MN10
+     - sg13_lv_nmos
+     - SET, P_N, VSS; SET, DB, VSS
+     - 0.5
+     - 0.13
+     - hold SET low
+   * - MP10
+     - sg13_lv_pmos
+     - CLR, P_N, DB
+     - 2.0
+     - 0.13
+     - passes DB onto CLR during the pulse
+   * - MN11, MN12
+     - sg13_lv_nmos
+     - CLR, P_N, VSS; CLR, DR, VSS
+     - 0.5
+     - 0.13
+     - hold CLR low
+   * - MP11
+     - sg13_lv_pmos
+     - RST, RESET_B, VDD
+     - 0.5
+     - 0.13
+     - reset inverter
+   * - MN13
+     - sg13_lv_nmos
+     - RST, RESET_B, VSS
+     - 0.3
+     - 0.13
+     - reset inverter
+   * - MN14
+     - sg13_hv_nmos
+     - L_N, SET, VSS
+     - 4.0
+     - 0.45
+     - set pull-down
+   * - MN15
+     - sg13_hv_nmos
+     - L, CLR, VSS
+     - 4.0
+     - 0.45
+     - clear pull-down
+   * - MN16
+     - sg13_hv_nmos
+     - L, RST, VSS
+     - 4.0
+     - 0.45
+     - reset pull-down
+   * - MP17, MP18
+     - sg13_hv_pmos
+     - L, L_N, VDDH; L_N, L, VDDH
+     - 0.3
+     - 0.4
+     - latch
+   * - MN17, MN18
+     - sg13_hv_nmos
+     - L, L_N, VSS; L_N, L, VSS
+     - 0.3
+     - 0.45
+     - latch
+   * - MP19, MP20
+     - sg13_hv_pmos
+     - Q, L_N, VDDH; Q_N, L, VDDH
+     - 0.56
+     - 0.4
+     - output inverters
+   * - MN19, MN20
+     - sg13_hv_nmos
+     - Q, L_N, VSS; Q_N, L, VSS
+     - 0.4
+     - 0.45
+     - output inverters

@@ -7,16 +7,18 @@ from zarva_lift.char.sizing import MeasureError
 
 def test_devices_read_every_size_of_the_schematic():
     devices = {name: rest for name, *rest in flop.devices()}
-    assert len(devices) == 35
-    assert devices["MP1"] == ["C1 CLK VDD VDD", "sg13_lv_pmos", 0.3, 0.75, 1]
-    assert devices["MN13"] == ["L_N SET VSS VSS", "sg13_hv_nmos", 4.0, 0.45, 2]
+    assert len(devices) == 36
+    assert devices["MP1"] == ["C1 CLK VDD VDD", "sg13_lv_pmos", 0.3, 0.5, 1]
+    assert devices["MC1"] == ["VSS C1 VSS VSS", "sg13_lv_nmos", 2.0, 1.0, 1]
+    assert devices["MN14"] == ["L_N SET VSS VSS", "sg13_hv_nmos", 4.0, 0.45, 2]
 
 
 def test_subckt_takes_width_fingers_and_length():
-    text = flop.subckt({"MN13": (3.0, 2), "MP1": (0.3, 1, 0.13)})
-    assert "XMN13 L_N SET VSS VSS sg13_hv_nmos w=3.0u l=0.45u ng=2" in text
+    text = flop.subckt({"MN14": (3.0, 2), "MP1": (0.3, 1, 0.13), "MC1": None})
+    assert "XMC1" not in text
+    assert "XMN14 L_N SET VSS VSS sg13_hv_nmos w=3.0u l=0.45u ng=2" in text
     assert "XMP1 C1 CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1" in text
-    assert "XMN14 L CLR VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2" in text
+    assert "XMN15 L CLR VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2" in text
 
 
 def test_devices_fail_on_an_empty_schematic(tmp_path):

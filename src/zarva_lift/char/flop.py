@@ -76,10 +76,13 @@ def devices(path=SCHEMATIC):
 
 
 def subckt(changes=None):
-    """The schematic with some devices resized: name -> (width, fingers) or (width, fingers, length)."""
+    """The schematic with some devices resized: name -> (width, fingers) or (width, fingers, length), or None
+    to leave the device out."""
     changes = changes or {}
     lines = [".subckt zs_lsdfrbp_1 CLK D RESET_B Q Q_N VDD VDDH VSS"]
     for name, nodes, model, width, length, fingers in devices():
+        if name in changes and changes[name] is None:
+            continue
         if name in changes:
             width, fingers, *rest = changes[name]
             length = rest[0] if rest else length
@@ -153,16 +156,18 @@ def hold_time(cell, corner):
     return high
 
 
+CHAIN = [f"M{kind}{index}" for kind in "PN" for index in (1, 2, 3)]
+OUTPUTS_X2 = {"MP19": (1.12, 2), "MN19": (0.8, 2), "MP20": (1.12, 2), "MN20": (0.8, 2)}
 STUDY = {
     "drawn": {},
-    "outputs x2, reset 3.0": {"MP18": (1.12, 2), "MN18": (0.8, 2), "MP19": (1.12, 2), "MN19": (0.8, 2), "MN15": (3.0, 2)},
-    "outputs x2": {"MP18": (1.12, 2), "MN18": (0.8, 2), "MP19": (1.12, 2), "MN19": (0.8, 2)},
-    "reset 3.0": {"MN15": (3.0, 2)},
-    "chain L 0.13": {f"M{kind}{index}": (0.3, 1, 0.13) for kind in "PN" for index in (1, 2, 3)},
-    "chain L 0.5": {f"M{kind}{index}": (0.3, 1, 0.5) for kind in "PN" for index in (1, 2, 3)},
-    "keepers 0.45": {"MP16": (0.45, 1), "MP17": (0.45, 1)},
-    "pull-downs 3.0": {"MN13": (3.0, 2), "MN14": (3.0, 2)},
-    "NOR pmos 1.0": {name: (1.0, 1) for name in ("MP8", "MP9", "MP10", "MP11")},
+    "chain L 0.75, no MC1": dict(MC1=None, **{name: (0.3, 1, 0.75) for name in CHAIN}),
+    "no MC1": {"MC1": None},
+    "chain L 0.13, no MC1": dict(MC1=None, **{name: (0.3, 1, 0.13) for name in CHAIN}),
+    "outputs x2": OUTPUTS_X2,
+    "reset 3.0": {"MN16": (3.0, 2)},
+    "keepers 0.45": {"MP17": (0.45, 1), "MP18": (0.45, 1)},
+    "pull-downs 3.0": {"MN14": (3.0, 2), "MN15": (3.0, 2)},
+    "pulse line pmos 1.0": {name: (1.0, 1) for name in ("MP6", "MP8", "MP9", "MP10")},
 }
 
 
