@@ -72,3 +72,32 @@ def test_lowest_vdd_matches_the_threshold_of_a_stand_in():
     # CLK, D and RESET_B swing to VDD, and the stand-in reads them at 0.85 V
     cell = flop_stand_in(threshold=0.85, powered_above=0.85, high=3.6)
     assert 0.85 <= flop.lowest_vdd(cell, "skew") <= 0.85 + 0.48 / 256 + 0.002
+
+
+# largest excursion of the lv nets
+
+@pytest.mark.parametrize("high,low,expected", [(1.2, 0.1, (1.2, "c1")), (1.1, 0.3, (1.3, "c2"))])
+def test_worst_excursion_takes_either_side_of_the_rails(high, low, expected):
+    values = {"high_c1": high * 1.08, "low_c1": 0.0, "high_c2": 1.08, "low_c2": -low * 1.08}
+    ratio, net = flop.worst_excursion(values, ["c1", "c2"], 1.08)
+    assert (round(ratio, 6), net) == expected
+
+
+def test_worst_excursion_fails_on_a_missing_net():
+    with pytest.raises(MeasureError, match="low_c2"):
+        flop.worst_excursion({"high_c1": 1.1, "low_c1": 0.0, "high_c2": 1.1}, ["c1", "c2"], 1.08)
+
+
+def test_excursion_matches_a_stand_in_with_known_levels():
+    # C1 follows CLK to 1.25 VDD and C3 dips to -0.15 VDD while CLK is high
+    cell = (".subckt zs_lsdfrbp_1 CLK D RESET_B Q Q_N VDD VDDH VSS\n"
+            "BC1 C1 VSS V = 1.25 * v(CLK)\nBC3 C3 VSS V = -0.15 * v(CLK)\nRQ Q VSS 1k\n.ends\n")
+    ratio, net = flop.excursion(cell, "ss")
+    assert (round(ratio, 3), net) == (1.25, "c1")
+
+
+def test_series_gating_restores_the_nor_stacks():
+    text = flop.series_gating(flop.subckt())
+    assert "XMP9 SET P_N S1 VDD" in text and "XMP8 S1 DB VDD VDD" in text
+    assert "XMP12 R1 D VDD VDD" in text and "XMN12 CLR D VSS VSS" in text
+    assert "DR DB VDD" not in text

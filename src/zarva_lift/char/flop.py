@@ -4,7 +4,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .sizing import CORNERS, JOBS, MeasureError, figures, header, ngspice
+from .sizing import CORNERS, JOBS, KIT, MeasureError, figures, header, ngspice
 
 ROOT = Path(__file__).resolve().parents[3]
 SCHEMATIC = ROOT / "cells" / "zs_lsdfrbp_1.cdl"
@@ -56,6 +56,42 @@ CQ Q 0 10f
 set num_threads=1
 tran 1p 10n 0 10p
 meas tran q_end find v(q) at=9.9n
+.endc
+"""
+
+
+# 100 ps edges on CLK every 10 ns and on D every 20 ns, with a reset pulse, for the largest excursion of each lv net
+EDGES = """\
+VDD VDD 0 {vdd}
+VDDH VDDH 0 {vddh}
+VSS VSS 0 0
+VCLK CLK 0 PULSE(0 {vdd} 3n 0.1n 0.1n 4.9n 10n)
+VD D 0 PULSE(0 {vdd} 7n 0.1n 0.1n 9.9n 20n)
+VR RESET_B 0 PWL(0 0 1n 0 1.1n {vdd} 32n {vdd} 32.1n 0 34n 0 34.1n {vdd})
+Xdut CLK D RESET_B Q Q_N VDD VDDH VSS zs_lsdfrbp_1
+CQ Q 0 10f
+.control
+set num_threads=1
+tran 1p 40n 0 5p
+{measures}
+.endc
+"""
+LV_NETS = ("C1", "C2", "C3", "P_N", "N4", "DB", "N6", "DR", "S1", "R1", "SET", "CLR", "RST")
+
+# the kit's NOR with A (next to VDD) switching while B holds its inner node off
+KIT_NOR = """\
+.include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+VDD VDD 0 {{vdd}}
+VSS VSS 0 0
+VA A 0 PULSE(0 {{vdd}} 3n 0.1n 0.1n 4.9n 10n)
+VB B 0 PULSE(0 {{vdd}} 1n 0.1n 0.1n 19n 40n)
+Xdut Y A B VDD VSS sg13g2_nor2_1
+CY Y 0 5f
+.control
+set num_threads=1
+tran 1p 40n 0 5p
+meas tran high_net1 max v(xdut.net1) from=1n to=40n
+meas tran low_net1 min v(xdut.net1) from=1n to=40n
 .endc
 """
 
@@ -158,6 +194,51 @@ def hold_time(cell, corner):
 
 CHAIN = [f"M{kind}{index}" for kind in "PN" for index in (1, 2, 3)]
 OUTPUTS_X2 = {"MP19": (1.12, 2), "MN19": (0.8, 2), "MP20": (1.12, 2), "MN20": (0.8, 2)}
+def series_gating(cell):
+    """The first gating: two NOR gates whose pmos stacks have an inner node, in place of the pass pmos."""
+    lines = []
+    for line in cell.splitlines():
+        name = line.split()[0] if line.startswith("X") else ""
+        if name in ("XMP8", "XMN8", "XMP9", "XMP10"):
+            continue
+        if name == "XMP6":
+            line = line.replace("w=2.0u", "w=0.5u")
+        if name == "XMN12":
+            line = line.replace("CLR DR VSS", "CLR D VSS")
+        if line == ".ends":
+            lines += ["XMP9 SET P_N S1 VDD sg13_lv_pmos w=2.0u l=0.13u ng=1",
+                      "XMP8 S1 DB VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1",
+                      "XMP10 CLR P_N R1 VDD sg13_lv_pmos w=2.0u l=0.13u ng=1",
+                      "XMP12 R1 D VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1"]
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def excursion(cell, corner):
+    """Largest excursion of any lv net beyond VSS and VDD, over VDD, and the net."""
+    # ngspice prints measure names in lower case
+    nets = [net.lower() for net in LV_NETS if re.search(rf"\b{net}\b", cell)]
+    measures = "\n".join(f"meas tran high_{net} max v(xdut.{net}) from=2n to=40n\n"
+                          f"meas tran low_{net} min v(xdut.{net}) from=2n to=40n" for net in nets)
+    values = figures(ngspice(f"* zs_lsdfrbp_1 edges at {corner}\n" + corner_header(corner) + cell
+                             + EDGES.replace("{measures}", measures) + ".end\n"))
+    return worst_excursion(values, nets, CORNERS[corner]["vdd"])
+
+
+def worst_excursion(values, nets, vdd):
+    missing = [f"{side}_{net}" for net in nets for side in ("high", "low") if f"{side}_{net}" not in values]
+    if missing:
+        raise MeasureError(f"ngspice printed no {', '.join(missing)}")
+    ratio, net = max((max(values[f"high_{net}"] - vdd, -values[f"low_{net}"]) / vdd + 1, net) for net in nets)
+    return ratio, net
+
+
+def kit_nor_excursion(corner):
+    values = figures(ngspice(f"* sg13g2_nor2_1 edges at {corner}\n" + corner_header(corner)
+                             + KIT_NOR.format(kit=KIT) + ".end\n"))
+    return worst_excursion(values, ["net1"], CORNERS[corner]["vdd"])
+
+
 STUDY = {
     "drawn": {},
     "chain L 0.75, no MC1": dict(MC1=None, **{name: (0.3, 1, 0.75) for name in CHAIN}),
@@ -195,10 +276,36 @@ def study():
         print(f"hold time at {corner}: {number(value and value * 1e3)} ps")
 
 
+KICKS = {
+    "drawn": lambda: subckt(),
+    "chain L 0.75, no MC1": lambda: subckt(dict(MC1=None, **{name: (0.3, 1, 0.75) for name in CHAIN})),
+    "no MC1": lambda: subckt({"MC1": None}),
+    "series-pmos NOR gating": lambda: series_gating(subckt()),
+}
+
+
+def kicks():
+    runs = [(name, corner) for name in list(KICKS) + ["sg13g2_nor2_1"] for corner in ("ss", "tt")]
+
+    def measure(run):
+        name, corner = run
+        return kit_nor_excursion(corner) if name == "sg13g2_nor2_1" else excursion(KICKS[name](), corner)
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        results = list(pool.map(measure, runs))
+    print("design                   corner  largest/VDD  net")
+    for (name, corner), (ratio, net) in zip(runs, results):
+        print(f"{name:24} {corner:6} {ratio:11.3f}  {net}")
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python -m zarva_lift.char.flop")
-    parser.parse_args()
-    study()
+    parser.add_argument("--kicks", action="store_true", help="largest excursion of the lv nets on 100 ps edges")
+    args = parser.parse_args()
+    if args.kicks:
+        kicks()
+    else:
+        study()
 
 
 if __name__ == "__main__":
