@@ -12,17 +12,18 @@ Xlsupen A_LSUPEN VDDH X_LSUPEN VDD VDDH VSS zs_lsupen_1
 CL_LSUPEN X_LSUPEN 0 10f
 VA_LSUPEN A_LSUPEN 0 PWL(0 0 1n 0 1.2n {vdd} 11n {vdd} 11.2n 0)
 
-* reset until 0.5 ns, D captured high at 2 ns and low at 12 ns
+* reset until 0.5 ns, D captured high at 2 ns, low at 12 ns and high at 22 ns, then reset again from 30 ns
+* while CLK rises at 32 ns with D high
 Xlsdfrbp CLK_FF D_FF RESET_B_FF Q_FF Q_N_FF VDD VDDH VSS zs_lsdfrbp_1
 CL_FF Q_FF 0 10f
 CL_FF_N Q_N_FF 0 10f
-VRESET_B_FF RESET_B_FF 0 PWL(0 0 0.5n 0 0.7n {vdd})
+VRESET_B_FF RESET_B_FF 0 PWL(0 0 0.5n 0 0.7n {vdd} 30n {vdd} 30.2n 0)
 VCLK_FF CLK_FF 0 PULSE(0 {vdd} 2n 0.2n 0.2n 4.8n 10n)
-VD_FF D_FF 0 PWL(0 {vdd} 9n {vdd} 9.2n 0)
+VD_FF D_FF 0 PWL(0 {vdd} 9n {vdd} 9.2n 0 19n 0 19.2n {vdd})
 
 .control
 set num_threads=1
-tran 1p 21n 0 10p
+tran 1p 36n 0 10p
 
 meas tran x_high_v find v(x) at=10.9n
 meas tran x_low_v find v(x) at=20.9n
@@ -46,6 +47,9 @@ let lsdfrbp_high_gap = (vddh_v - lsdfrbp_high_v) * 1e3
 let lsdfrbp_low = lsdfrbp_low_v * 1e3
 echo lsdfrbp_high_gap_mv = $&lsdfrbp_high_gap
 echo lsdfrbp_low_mv = $&lsdfrbp_low
+meas tran lsdfrbp_reset_v find v(q_ff) at=35.9n
+let lsdfrbp_reset = lsdfrbp_reset_v * 1e3
+echo lsdfrbp_reset_mv = $&lsdfrbp_reset
 .endc
 
 .end

@@ -1184,3 +1184,114 @@ Every device has m=1. W is the total width of all fingers, and only MN14, MN15 a
      - 0.4
      - 0.45
      - output inverters
+
+Sizing
+~~~~~~
+
+At ss an hv nmos with 1.08 V on its gate is barely on, so the pulse must last until the latch has flipped past its midpoint, and the pull-downs must win against the latch pmos, which see the full VDDH. ``python -m zarva_lift.char.flop`` runs the schematic at tt, ss, the skew case (ss, VDD 1.08 V, VDDH 3.6 V, -40 C) and skew_sf (the same with sf devices, where the latch pmos are fast) with 100 ps edges and 10 fF on Q. It prints CLK to Q on both edges, the width of the SET pulse at half of VDD, and the write time, from SET at half of VDD to L at half of VDDH. The write margin is the pulse width over the write time.
+
+.. list-table:: Schematic figures of the drawn sizes
+   :header-rows: 1
+
+   * - corner
+     - CLK to Q rise (ps)
+     - CLK to Q fall (ps)
+     - pulse (ps)
+     - write (ps)
+     - write margin
+   * - tt
+     - 391
+     - 554
+     - 813
+     - 324
+     - 2.51
+   * - ss
+     - 684
+     - 969
+     - 1346
+     - 599
+     - 2.25
+   * - skew
+     - 596
+     - 783
+     - 966
+     - 475
+     - 2.03
+   * - skew_sf
+     - 504
+     - 675
+     - 830
+     - 400
+     - 2.07
+
+.. list-table:: Single changes, schematic figures at ss and skew_sf
+   :header-rows: 1
+
+   * - change
+     - CLK to Q at ss, rise and fall (ps)
+     - write margin at ss
+     - write margin at skew_sf
+   * - chain gates 0.13 um, no MC1
+     - fails
+     - 248 ps pulse, no write
+     - 189 ps pulse, no write
+   * - no MC1
+     - 685, 970
+     - 1.26
+     - 1.18
+   * - chain gates 0.75 um, no MC1
+     - 685, 969
+     - 2.12
+     - 1.92
+   * - outputs in two fingers (1.12 and 0.8 um)
+     - 637, 1041
+     - 1.82
+     - 1.66
+   * - reset pull-down 3.0 um
+     - 684, 955
+     - 2.32
+     - 2.12
+   * - latch pmos 0.45 um
+     - 779, 989
+     - 2.21
+     - 1.57
+   * - set and clear pull-downs 3.0 um
+     - 770, 1069
+     - 1.98
+     - 1.49
+   * - pulse line pmos 1.0 um (MP6, MP8, MP9, MP10)
+     - 770, 1054
+     - 1.90
+     - 1.69
+
+A chain of minimum-length inverters gives a pulse of 250 ps at ss whose peak does not turn the pull-downs on enough to flip the latch, the runt that the plan warns of. The three chain inverters therefore have 0.5 um gates, and MC1 (2.0 by 1.0 um) loads C1. MC1 lengthens the pulse to 2.25 times the write time at ss and 2.07 times at skew_sf, so the write keeps more than the 1.5 times margin that the shifters keep at skew_sf. Its main purpose, though, is to hold C1 within the rails. A chain of 0.75 um gates without MC1 gives the same pulse, but each 100 ps CLK edge couples enough of the long channels' charge into C1 to take it 0.29 V past the rail at ss. ``python -m zarva_lift.char.flop --kicks`` prints the largest excursion of any lv net beyond VSS or VDD on 100 ps edges, over VDD:
+
+.. list-table:: Largest excursion of an lv net over VDD, schematic
+   :header-rows: 1
+
+   * - design
+     - ss
+     - tt
+   * - drawn
+     - 1.093 (DR)
+     - 1.074 (C1)
+   * - chain gates 0.75 um, no MC1
+     - 1.274 (C1)
+     - 1.228 (C1)
+   * - chain gates 0.5 um, no MC1
+     - 1.186 (C1)
+     - 1.156 (C2)
+   * - two NOR gates with pmos stacks in place of the pass pmos
+     - 1.173 (R1)
+     - 1.171 (R1)
+   * - sg13g2_nor2_1, inner node of its pmos stack
+     - 1.167
+     - 1.163
+
+The first schematic gated the pulse with two NOR gates, whose pmos stacks leave an inner node floating between two off devices for as long as D keeps the upper pmos off. Each edge of the 2 um wide gates then moves that node 0.19 V past VDD, as it does in the kit's sg13g2_nor2_1 with 100 ps edges. The drawn cell passes DR and DB onto the pulse lines through MP9 and MP10 instead, so every lv net is driven at all times. This costs no device: the upper pmos of each stack became the pull-up of DR and of DB.
+
+The pull-downs are 4.0 um in two fingers against 0.3 um latch pmos. The reset pull-down MN16 has the width of MN15, because the reset is a static fight against MP17 and a 3.0 um MN16 loses it at the skew case once the latch pmos are 1.5 times wider. With 0.45 um latch pmos every other write still holds at skew and skew_sf (the row above), so the latch pmos keep the 1.5 times margin of the shifters. The outputs are one finger. Two fingers make Q rise 47 ps faster at ss, but load L and L_N, so the slower edge (Q falling, which waits for L_N to rise through MP18) gets 72 ps slower.
+
+With the drawn sizes the flip-flop still captures both levels and resets at the skew case down to VDD = 0.996 V, where the pull-downs no longer win against the latch pmos, whatever the pulse width. The hold time, the least delay from CLK at half of VDD to a falling D at which the rising D is still captured, is 902 ps at ss and 586 ps at tt. It is set by the pulse and is long for a flip-flop of this speed. Both figures are from the same command, which finds them by bisection in 8 steps. A path into D must be at least that slow, so cfgreg's hold fixing must cover it.
+
+Q falling is the slower edge on every corner. It waits for CLR to pull L down, for MP18 to pull L_N up and then for the output inverter. Wider latch pmos would pull L_N up sooner but also fight MN15 longer, and with 0.45 um the fall is 20 ps slower at ss, not faster.

@@ -310,3 +310,43 @@ Findings made while building step 2
      - breaks a requirement
      - Two hv nmos capacitors on ISO, one inverted while ISO is low and one while it is high, and MP3 next to VDD in the NOR's pull-up.
      - The row isolo_lv_stress (1.047 times VDD at ss, 1.038 at tt) and the fault isolo_iso_n_on_lv_gate.
+
+Findings made while building step 3
+-----------------------------------
+
+These findings come from the schematic of zs_lsdfrbp_1 as first written, run with ``python -m zarva_lift.char.flop`` and ``--kicks``. Each is a device-level change inside the plan's circuit for that cell, so no separate design review was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 28 10 22 18
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 22
+     - Long chain gates couple each CLK edge into the first chain node
+     - Chain inverters with 0.75 um gates: a 100 ps CLK edge moves C1 0.29 V past the rail at ss, 1.274 times VDD across MP1, and 1.228 at tt.
+     - breaks a requirement
+     - 0.5 um chain gates and the gate capacitor MC1 on C1, which keep the pulse and take the charge (1.074 times VDD at tt, and C1 no longer the largest at ss).
+     - The row lsdfrbp_lv_stress and the excursion study of Cells, zs_lsdfrbp_1, Sizing.
+   * - 23
+     - A NOR gate's pmos stack floats its inner node on the pulse lines
+     - Two NOR gates of P_N and DB or D drive SET and CLR. While D holds the upper pmos off, the inner node floats and each edge of the 2 um gates moves it 0.19 V past VDD, 1.173 times VDD at ss. The kit's sg13g2_nor2_1 does the same (1.167).
+     - costs quality
+     - MP9 and MP10 pass DR and DB onto the pulse lines, so every lv net is driven. The upper pmos became the pull-ups of DR and DB, and no device is added.
+     - The row lsdfrbp_lv_stress.
+   * - 24
+     - A reset pull-down narrower than the clear pull-down loses the static fight at the skew case
+     - MN16 of 3.0 um (two fingers) against latch pmos 1.5 times the drawn width: the reset fails at the skew case and at skew_sf, while every data write still holds.
+     - breaks a requirement
+     - MN16 as wide as MN15, 4.0 um in two fingers.
+     - The rows lsdfrbp_reset_low and lsdfrbp_reset_low_skew (swing bench, Q at the end of a reset from Q high).
+   * - 25
+     - A minimum chain gives a runt pulse at ss
+     - Chain inverters with 0.13 um gates: a 248 ps pulse at ss, and the latch does not flip at any studied corner.
+     - breaks a requirement
+     - Longer chain gates and MC1 (finding 22), a pulse of 1346 ps at ss against a write of 599 ps.
+     - The rows lsdfrbp_swing_high, lsdfrbp_swing_low and their _skew rows.

@@ -239,6 +239,15 @@ def test_swing_bench_reports_gap_and_low_level(lsup, lsupen, lsdfrbp, tmp_path):
     for prefix, (low, high) in (("lsup", lsup), ("lsupen", lsupen), ("lsdfrbp", lsdfrbp)):
         assert figures[f"{prefix}_high_gap_mv"] == pytest.approx([(VDDH - high) * 1e3], abs=0.05)
         assert figures[f"{prefix}_low_mv"] == pytest.approx([low * 1e3], abs=0.05)
+    assert figures["lsdfrbp_reset_mv"] == pytest.approx([lsdfrbp[0] * 1e3], abs=0.05)
+
+
+# a flip-flop whose reset never acts keeps the 1 that it captured at 22 ns
+def test_swing_bench_reads_q_at_the_end_of_the_reset(tmp_path):
+    cells = (delay_cell("zs_lsup_1", LSUP_PORTS, 100e-12, 100e-12, 0.003, 2.995) + and_cell(0.007, 2.999)
+             + flop(low=0.0, high=3.0, powered_above=5.0))
+    figures = run_bench("swing.sp", cells, tmp_path)
+    assert figures["lsdfrbp_reset_mv"] == pytest.approx([3000.0], abs=0.05)
 
 
 # a flip-flop that misses the second edge leaves Q high where the bench reads it low
