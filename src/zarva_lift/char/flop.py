@@ -247,6 +247,7 @@ STUDY = {
     "outputs x2": OUTPUTS_X2,
     "reset 3.0": {"MN16": (3.0, 2)},
     "keepers 0.45": {"MP17": (0.45, 1), "MP18": (0.45, 1)},
+    "keepers 0.45, reset 3.0": {"MP17": (0.45, 1), "MP18": (0.45, 1), "MN16": (3.0, 2)},
     "pull-downs 3.0": {"MN14": (3.0, 2), "MN15": (3.0, 2)},
     "pulse line pmos 1.0": {name: (1.0, 1) for name in ("MP6", "MP8", "MP9", "MP10")},
 }
@@ -265,9 +266,9 @@ def study():
         holds = {corner: pool.submit(hold_time, drawn, corner) for corner in ("ss", "tt")}
         lowest, holds = lowest.result(), {corner: job.result() for corner, job in holds.items()}
 
-    print("design                 corner   rise_ps fall_ps pulse_ps write_ps margin works")
+    print("design                   corner   rise_ps fall_ps pulse_ps write_ps margin works")
     for (name, corner), result in zip(runs, results):
-        print(f"{name:22} {corner:8} {number(result['rise_ps']):>7} {number(result['fall_ps']):>7} "
+        print(f"{name:24} {corner:8} {number(result['rise_ps']):>7} {number(result['fall_ps']):>7} "
               f"{number(result['pulse_ps']):>8} {number(result['write_ps']):>8} {number(result['margin'], 2):>6} "
               f"{result['works']}")
     print()
