@@ -11,6 +11,8 @@ from pathlib import Path
 LOW_NS = 0.05
 HIGH_NS = 20.0
 STEPS = 8
+# transitions that the plot also shows, so that it has points when the search ends early
+PLOT_POINTS = (0.05, 0.2, 1.0, 5.0, 20.0)
 SHARE = 0.6
 PREFIX = {"zs_lsdfrbp_1": "lsdfrbp"}
 PLOTS = Path("build/slow_clock")
@@ -247,6 +249,8 @@ def main(argv=None, environ=None):
             return judge(transition, read_figures(output), vddh)
 
         result = search(check)
+        done = {run.transition for run in result.runs}
+        shown = result.runs + [check(transition) for transition in PLOT_POINTS if transition not in done]
     except SlowClockError as error:
         print(f"slow clock: {error}")
         return 1
@@ -263,7 +267,7 @@ def main(argv=None, environ=None):
         print(f"{prefix}_fails_falling = {int(failing.captured and not failing.kept)}")
 
     PLOTS.mkdir(parents=True, exist_ok=True)
-    (PLOTS / f"{args.cell}_{corner}.svg").write_text(plot(args.cell, corner, result.runs, vddh))
+    (PLOTS / f"{args.cell}_{corner}.svg").write_text(plot(args.cell, corner, shown, vddh))
 
     lib = Path(args.lib.format(corner=corner, cell=args.cell))
     if not lib.exists():

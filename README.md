@@ -24,6 +24,7 @@ zarva-lift is a cell library for IHP SG13G2 and the Python generator that draws 
 | zs_lsupen_1 | X = A & EN, A at VDD, EN and X at VDDH | drawn, DRC and LVS clean in signoff |
 | zs_isolo_1 | X = A & ISO_N, A and X at VDD, ISO_N at VDDH | drawn, DRC and LVS clean in signoff |
 | zs_hvisolo_1 | X = A & EN, A, EN and X at VDDH | drawn, DRC and LVS clean in signoff |
+| zs_lsdfrbp_1 | Q <= D at the rising edge of CLK, Q = 0 while RESET_B is low; D, CLK and RESET_B at VDD, Q and Q_N at VDDH | drawn, DRC and LVS clean in signoff |
 
 The plan lists the cells still to come, and signoff/pending lists every one of them until it is built.
 
@@ -42,7 +43,7 @@ Builds write only under build/. The committed views in lef/ are compared with th
 
 | path | contents |
 |---|---|
-| src/zarva_lift/ | rule table, template, devices, cell generators, LEF writer, command line |
+| src/zarva_lift/ | rule table, template, devices, cell generators, LEF writer, command line, the scripts of the lv-voltage and slow-clock benches, and the sizing studies in char/ |
 | cells/ | hand-written CDL schematics and Verilog functions |
 | lef/ | generated LEF, committed |
 | benches/ | ngspice testbenches that signoff runs |
