@@ -21,8 +21,9 @@ CL_LOW Q_LOW 0 10f
 .control
 set num_threads=1
 * trapezoidal integration rings on the long steps of the off period, gear does not
+* steps of up to 1 us let the solver flip the latch during the 1 us VDD ramps, so each ramp gets ten points at least
 option method=gear
-tran 1n 1.1m 0 1u
+tran 1n 1.1m 0 100n
 
 * stored before VDD goes down, kept 1 ms later, and after VDD has been back for 98 us
 meas tran stored_high find v(q_high) at=40n

@@ -23,20 +23,20 @@ def pair_cells(kit, shifter, merged, extra=""):
 @pytest.mark.parametrize("merged,margin", [
     # the rise is the worse edge, then the fall
     ((700e-12, 500e-12), 300 + 400 - 700),
-    ((400e-12, 1000e-12), 300 + 800 - 1000),
+    ((400e-12, 1100e-12), 350 + 800 - 1100),
 ])
 def test_cq_pair_bench_takes_the_worse_edge(merged, margin, tmp_path):
-    figures = run_bench("cq_pair.sp", pair_cells((300e-12, 300e-12), (400e-12, 800e-12), merged), tmp_path)
+    figures = run_bench("cq_pair.sp", pair_cells((300e-12, 350e-12), (400e-12, 800e-12), merged), tmp_path)
 
     # each stand-in adds half of its 10 ps output edge and a few ps of crossings to its buffer delay
     assert figures["kit_rise_ps"] == pytest.approx([308], abs=5)
-    assert figures["kit_fall_ps"] == pytest.approx([308], abs=5)
+    assert figures["kit_fall_ps"] == pytest.approx([358], abs=5)
     assert figures["pair_rise_ps"] == pytest.approx([300 + 400 + 16], abs=8)
-    assert figures["pair_fall_ps"] == pytest.approx([300 + 800 + 16], abs=8)
+    assert figures["pair_fall_ps"] == pytest.approx([350 + 800 + 16], abs=8)
     assert figures["lsdfrbp_rise_ps"] == pytest.approx([merged[0] * 1e12 + 8], abs=5)
     assert figures["lsdfrbp_fall_ps"] == pytest.approx([merged[1] * 1e12 + 8], abs=5)
     assert figures["margin_ps"] == pytest.approx([margin + 8], abs=10)
-    worse = max((merged[0] * 1e12 + 8) / 716, (merged[1] * 1e12 + 8) / 1116)
+    worse = max((merged[0] * 1e12 + 8) / 716, (merged[1] * 1e12 + 8) / 1166)
     assert figures["ratio"] == pytest.approx([worse], rel=0.02)
 
 
