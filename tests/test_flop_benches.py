@@ -1,13 +1,9 @@
-import math
-from pathlib import Path
-
 import pytest
 from stand_ins import flop
 from test_benches import LSUP_PORTS, VDD, VDDH, abort_at, delay_cell, run_bench
 
 from zarva_lift import slow_clock
 
-ROOT = Path(__file__).resolve().parents[1]
 KIT_PORTS = "Q Q_N CLK D RESET_B VDD VSS"
 
 

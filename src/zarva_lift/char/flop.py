@@ -1,5 +1,4 @@
 import argparse
-import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -194,6 +193,8 @@ def hold_time(cell, corner):
 
 CHAIN = [f"M{kind}{index}" for kind in "PN" for index in (1, 2, 3)]
 OUTPUTS_X2 = {"MP19": (1.12, 2), "MN19": (0.8, 2), "MP20": (1.12, 2), "MN20": (0.8, 2)}
+
+
 def series_gating(cell):
     """The first gating: two NOR gates whose pmos stacks have an inner node, in place of the pass pmos."""
     lines = []
