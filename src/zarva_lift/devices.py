@@ -51,7 +51,8 @@ def contact_row(canvas, centre, start, end, horizontal):
 class Stack:
     """Diffusion regions and gates in a row; `horizontal` gates run along x.
 
-    Regions listed in `bare` get no contact, and None in `regions`."""
+    Regions listed in `bare` get no contact, and None in `regions`. A `gate` length, where given,
+    replaces the kind's minimum."""
 
     kind: str
     origin: tuple
@@ -59,17 +60,21 @@ class Stack:
     gates: list
     horizontal: bool = False
     bare: tuple = ()
+    gate: float = None
     activ: Box = None
     regions: list = field(default_factory=list)
     gate_boxes: list = field(default_factory=list)
 
+    def gate_length(self):
+        return gate_length(self.kind) if self.gate is None else self.gate
+
     def length(self):
-        total = 2 * end_region() + len(self.gates) * gate_length(self.kind)
+        total = 2 * end_region() + len(self.gates) * self.gate_length()
         return total + (len(self.gates) - 1) * shared_region()
 
     def place(self, canvas):
         along0, across0 = self.origin if not self.horizontal else (self.origin[1], self.origin[0])
-        length = gate_length(self.kind)
+        length = self.gate_length()
         total = self.length()
         self.activ = self._box(along0, across0, along0 + total, across0 + self.width)
         canvas.rect("Activ", self.activ)

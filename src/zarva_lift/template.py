@@ -59,6 +59,8 @@ class Template:
     lv_activ_right is the right edge of the lv column's Activ and lv_gate_right that
     of its last gate, both None for a cell without lv devices; hv_nwell is the x span
     of the VDDH NWell and hv_nwell_y its y span where it does not run the full height.
+    With lv_drawn the cell draws its own lv NWell, ntap1 and pmos implant, and the frame
+    only keeps the oxide clear of them.
     """
 
     sites: int
@@ -68,6 +70,7 @@ class Template:
     hv_activ_right: float
     hv_nwell_y: tuple = None
     tgo_notch: tuple = None
+    lv_drawn: bool = False
 
     @property
     def has_lv(self):
@@ -161,7 +164,8 @@ class Template:
             canvas.pin("Metal1", net, Box(0, y - RAIL_HALF, width, y + RAIL_HALF))
 
         # wells
-        if self.has_lv:
+        column = self.has_lv and not self.lv_drawn
+        if column:
             canvas.rect("NWell", -BAND_OVERHANG, BAND[0], self.lv_nwell_right, BAND[1])
         canvas.rect("NWell", self.hv_nwell[0], self.hv_nwell_bottom, self.hv_nwell[1], self.hv_nwell_top)
 
@@ -170,13 +174,13 @@ class Template:
             canvas.rect("Activ", 0, y - TAP_HALF, width, y + TAP_HALF)
         self.tap_contacts(canvas, 0, width, 0)
         self.tap_contacts(canvas, 0, width, HEIGHT)
-        if self.has_lv:
+        if column:
             canvas.rect("Activ", 0, ROW_HEIGHT - TAP_HALF, self.lv_ntap_right, ROW_HEIGHT + TAP_HALF)
             self.tap_contacts(canvas, 0, self.lv_ntap_right, ROW_HEIGHT)
 
         # pSD bands, full width under VSS, lv column or a stub at the left, a stub at the right
         stub = snap_up(max(rule("pSD.a"), rule("pSD.k") / (PSD_BANDS[1][1] - PSD_BANDS[1][0])))
-        if self.has_lv:
+        if column:
             psd_right = snap_up(max(self.lv_activ_right + rule("pSD.c"), self.lv_gate_right + rule("pSD.i")))
         else:
             psd_right = stub
