@@ -16,7 +16,7 @@ CASES = Path(__file__).parent / "cases" / "rules"
 REQUIRED = """
 NW.a NW.b NW.b1 NW.c NW.c1 NW.d NW.d1 NW.e NW.e1 NW.f NW.f1 Act.a Act.b Act.c Act.d
 TGO.a TGO.b TGO.c TGO.d TGO.e Gat.a1 Gat.a2 Gat.a3 Gat.a4 Gat.b Gat.b1 Gat.c Gat.d
-Gat.e Gat.f pSD.a pSD.b pSD.c pSD.c1 pSD.d pSD.d1 pSD.i pSD.i1 pSD.j pSD.j1 pSD.k
+Gat.e Gat.f pSD.a pSD.b pSD.c pSD.c1 pSD.d pSD.d1 pSD.i pSD.i1 pSD.j pSD.j1 pSD.k pSD.l
 Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f M1.a M1.b M1.c M1.c1 M1.d V1.a V1.b V1.c V1.c1
 M2.a M2.b M2.c M2.c1 M2.d LU.a LU.b
 """.split()

@@ -81,6 +81,7 @@ RULES = {
     "pSD.j": Rule(0.30, "um", "Min. pSD space to NFET gate not inside ThickGateOx"),
     "pSD.j1": Rule(0.40, "um", "Min. pSD space to NFET gate inside ThickGateOx"),
     "pSD.k": Rule(0.25, "um2", "Min. pSD area"),
+    "pSD.l": Rule(0.25, "um2", "Min. pSD enclosed area"),
     # 5.14 Cont
     "Cnt.a": Rule(0.16, "um", "Min. and max. Cont width"),
     "Cnt.b": Rule(0.18, "um", "Min. Cont space"),
