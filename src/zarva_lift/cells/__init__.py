@@ -1,6 +1,6 @@
 import importlib
 
-NAMES = ["zs_lsup_1", "zs_lsupen_1", "zs_isolo_1", "zs_hvisolo_1"]
+NAMES = ["zs_lsup_1", "zs_lsupen_1", "zs_isolo_1", "zs_hvisolo_1", "zs_lsdfrbp_1"]
 
 # pin order and direction of each cell, as in its CDL .subckt line
 PINS = {
@@ -8,6 +8,8 @@ PINS = {
     "zs_lsupen_1": [("A", "INPUT"), ("EN", "INPUT"), ("X", "OUTPUT"), ("VDD", "INOUT"), ("VDDH", "INOUT"), ("VSS", "INOUT")],
     "zs_isolo_1": [("A", "INPUT"), ("ISO_N", "INPUT"), ("X", "OUTPUT"), ("VDD", "INOUT"), ("VDDH", "INOUT"), ("VSS", "INOUT")],
     "zs_hvisolo_1": [("A", "INPUT"), ("EN", "INPUT"), ("X", "OUTPUT"), ("VDD", "INOUT"), ("VDDH", "INOUT"), ("VSS", "INOUT")],
+    "zs_lsdfrbp_1": [("CLK", "INPUT"), ("D", "INPUT"), ("RESET_B", "INPUT"), ("Q", "OUTPUT"), ("Q_N", "OUTPUT"), ("VDD", "INOUT"),
+                     ("VDDH", "INOUT"), ("VSS", "INOUT")],
 }
 
 
