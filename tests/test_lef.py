@@ -263,7 +263,7 @@ def test_landing_limits():
     assert not takes_landing((0, 0, 1.5, 0.16))
 
 
-@pytest.mark.parametrize("name", ["zs_lsup_1", "zs_lsupen_1", "zs_isolo_1", "zs_hvisolo_1"])
+@pytest.mark.parametrize("name", ["zs_lsup_1", "zs_lsupen_1", "zs_isolo_1", "zs_hvisolo_1", "zs_lsdfrbp_1"])
 def test_signal_pins_take_a_landing(tmp_path, name):
     from zarva_lift.cells import PINS, generator
 
@@ -298,6 +298,16 @@ HVISOLO_INPUT_GATE = 0.27 + 0.224
 # X: the middle drains of the two-finger output, MP3 0.56 x (2 Cnt.f + Cnt.a) and MN3 0.4 x 0.38
 HVISOLO_X_DIFF = 0.56 * 0.38 + 0.4 * 0.38
 
+# zs_lsdfrbp_1 as drawn, in um2
+# CLK gates: MP1 and MN1, 0.3 x 0.5 each, MP4 0.5 x 0.13 and MN4 1.0 x 0.13
+LSDFRBP_CLK_GATE = 2 * 0.3 * 0.5 + 0.5 * 0.13 + 1.0 * 0.13
+# D gates: MP6 2.0 x 0.13 and MN6 0.5 x 0.13
+LSDFRBP_D_GATE = 2.0 * 0.13 + 0.5 * 0.13
+# RESET_B gates: MP7, MN7 and MP11, 0.5 x 0.13 each, and MN13 0.3 x 0.13
+LSDFRBP_RESET_B_GATE = 3 * 0.5 * 0.13 + 0.3 * 0.13
+# Q, and Q_N alike: the end drains of MP19 and MN19, 0.56 and 0.4 wide, each Cnt.f + Cnt.a + Cnt.c = 0.34 long
+LSDFRBP_OUTPUT_DIFF = 0.56 * 0.34 + 0.4 * 0.34
+
 # each figure a cell's LEF must carry, None where the keyword must be absent
 ANTENNA = {
     "zs_lsupen_1": [("A", "ANTENNAGATEAREA", LSUP_A_GATE), ("A", "ANTENNADIFFAREA", None),
@@ -309,6 +319,11 @@ ANTENNA = {
     "zs_hvisolo_1": [("A", "ANTENNAGATEAREA", HVISOLO_INPUT_GATE), ("A", "ANTENNADIFFAREA", None),
                      ("EN", "ANTENNAGATEAREA", HVISOLO_INPUT_GATE), ("EN", "ANTENNADIFFAREA", None),
                      ("X", "ANTENNADIFFAREA", HVISOLO_X_DIFF), ("X", "ANTENNAGATEAREA", None)],
+    "zs_lsdfrbp_1": [("CLK", "ANTENNAGATEAREA", LSDFRBP_CLK_GATE), ("CLK", "ANTENNADIFFAREA", None),
+                     ("D", "ANTENNAGATEAREA", LSDFRBP_D_GATE), ("D", "ANTENNADIFFAREA", None),
+                     ("RESET_B", "ANTENNAGATEAREA", LSDFRBP_RESET_B_GATE), ("RESET_B", "ANTENNADIFFAREA", None),
+                     ("Q", "ANTENNADIFFAREA", LSDFRBP_OUTPUT_DIFF), ("Q", "ANTENNAGATEAREA", None),
+                     ("Q_N", "ANTENNADIFFAREA", LSDFRBP_OUTPUT_DIFF), ("Q_N", "ANTENNAGATEAREA", None)],
 }
 
 
