@@ -425,26 +425,23 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     landing(canvas, set_low_x, a_set.cy, vertical=False)
     landing(canvas, u2_clr.cx, b_clr.cy, vertical=False)
     set_top_y = snap_up(nmos_via_y + via_long + m2_space + m2_half)
-    for column in (clr1, set1):
+    for column in (clr2, set1):
         poly_contact(canvas, column.cx, bar_y, vertical=False)
         canvas.rect("Metal1", landing_pad(column.cx, bar_y, vertical=False))
         landing(canvas, column.cx, bar_y, vertical=False)
-    wires.m2((u2_clr.cx, b_clr.cy), (u2_clr.cx, nmos_via_y), (clr1.cx, nmos_via_y), (clr1.cx, bar_y))
+    wires.m2((u2_clr.cx, b_clr.cy), (u2_clr.cx, nmos_via_y), (clr2.cx, nmos_via_y), (clr2.cx, bar_y))
     wires.m2((set_low_x, a_set.cy), (set_low_x, set_jog_y), (u2_set.cx, set_jog_y), (u2_set.cx, set_top_y),
              (set1.cx, set_top_y), (set1.cx, bar_y))
 
-    # L and L_N hop from the pull-down drains down to the latch on Metal2
+    # the two L drains of the pull-downs joined under them, then L and L_N hop down to the latch on Metal2
+    link_y = snap(min(bar_y, pd_vss[1].y0 - m1_space - strip))
+    wires.m1((pd_l1.cx, pd_l1.y0 + strip), (pd_l1.cx, link_y), (pd_l2.cx, link_y), (pd_l2.cx, pd_l2.y0 + strip))
     hop_y = snap_up(pd.activ.y0 + rule("Cnt.c") + via_long)
     jog_y = ROW_HEIGHT
-    l2_x = snap_up(out_p.activ.x1 + gate_clear)
-    poly_contact(canvas, l2_x, l_line_y, vertical=False)
     poly_contact(canvas, pd_ln.cx, ln_line_y, vertical=False)
-    canvas.rect("Metal1", landing_pad(l2_x, snap(min(l_line_y + half_cut + cap, op_qn.y0 - m1_space) - landing_m1.height / 2),
-                                      vertical=False))
     canvas.rect("Metal1", landing_pad(pd_ln.cx, snap_up(max(ln_line_y - half_cut - cap, op_q.y1 + m1_space) + landing_m1.height / 2),
                                       vertical=False))
-    for region, target, target_y in ((pd_l1, l_x, snap((ln_l.cy + l_line_y) / 2)), (pd_l2, l2_x, l_line_y),
-                                     (pd_ln, pd_ln.cx, ln_line_y)):
+    for region, target, target_y in ((pd_l1, l_x, snap((ln_l.cy + l_line_y) / 2)), (pd_ln, pd_ln.cx, ln_line_y)):
         landing(canvas, region.cx, hop_y)
         landing(canvas, target, target_y, vertical=target == l_x)
         wires.m2((region.cx, hop_y), (region.cx, jog_y), (target, jog_y), (target, target_y))
