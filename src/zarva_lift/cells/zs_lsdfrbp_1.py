@@ -1,10 +1,11 @@
+import math
 from dataclasses import dataclass
 
-from ..devices import Stack, contact_row, end_region, gate_length, landing, landing_pad, long_gate_nmos, poly_contact, shared_region
+from ..devices import Stack, contact_row, end_region, gate_length, landing, landing_pad, poly_contact, shared_region
 from ..geometry import Box, Canvas, snap, snap_up
 from ..rules import rule
 from ..template import (BAND, BAND_OVERHANG, HEIGHT, NEIGHBOUR_OVERHANG, PSD_BANDS, PSD_OVERHANG, RAIL_HALF, ROW_HEIGHT,
-                        SITE_WIDTH, TAP_HALF, Template, hv_activ_bottom, nwell_margin, sites_for)
+                        SITE_WIDTH, TAP_HALF, Template, edge_activ, hv_activ_bottom, nwell_margin, sites_for)
 
 
 @dataclass
@@ -52,10 +53,11 @@ def join_columns(canvas, lower, upper):
         canvas.rect("GatPoly", low.x0, low.y1 - 0.01, low.x1, high.y0 + 0.01)
 
 
-def block(canvas, x, y, width, bottom, mid, notch=(0, 0)):
+def block(canvas, x, y, width, bottom, mid, notch=(0, 0), trim=0.0):
     """Two horizontal lv pmos gates over one Activ: a source region `bottom` tall, the lower gate, a
     region `mid` tall, the upper gate and an end region. notch (dx, y) narrows the source region by
-    dx at its left below y. Returns the regions' Metal1 from the bottom, the gates and the Activ's box."""
+    dx at its left below y; the contacts of the two upper regions keep trim further from the right end.
+    Returns the regions' Metal1 from the bottom, the gates and the Activ's box."""
     length = gate_length("lv_pmos")
     end = end_region()
     lower = snap(y + bottom)
@@ -70,8 +72,9 @@ def block(canvas, x, y, width, bottom, mid, notch=(0, 0)):
     gates = [canvas.rect("GatPoly", x - rule("Gat.c"), g, x + width + rule("Gat.c"), g + length) for g in (lower, upper)]
     reach = rule("Cnt.c") + rule("Cnt.a") / 2
     regions = []
-    for centre, start in ((y + reach, x + dx), (lower + length + mid / 2, x), (top - reach, x)):
-        cuts = contact_row(canvas, centre, start, x + width, True)
+    for centre, start, stop in ((y + reach, x + dx, x + width), (lower + length + mid / 2, x, x + width - trim),
+                                (top - reach, x, x + width - trim)):
+        cuts = contact_row(canvas, centre, start, stop, True)
         regions.append(canvas.rect("Metal1", cuts[0].x0 - rule("M1.c1"), cuts[0].y0, cuts[-1].x1 + rule("M1.c1"), cuts[0].y1))
     return regions, gates, Box(x, y, x + width, top)
 
@@ -100,8 +103,8 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     tap_space = max(rule("Act.b"), rule("pSD.d1") + rule("pSD.c"))
     # a contact's Metal1 edge lies this far inside the Activ edge next to it
     inset = rule("Cnt.c") - cap
-    # a pad whose Metal1 is capped along x clears Metal1 ending at an Activ edge by M1.b
-    pad_off = m1_space - inset + strip + cap
+    # a riser beside a stack clears the Metal1 of its contacts by M1.b
+    riser_off = m1_space + strip - inset
     landing_m1 = landing_pad(0, 0, vertical=False)
 
     # lower row, lv: pulse NAND, third chain inverter, first and second chain inverters
@@ -125,32 +128,39 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     inv12_n = Stack("lv_nmos", (inv12_x, n_bottom), sizes.chain, ["C1", "CLK"], gate=sizes.chain_length).place(canvas)
     join_columns(canvas, inv12_n.gate_boxes, inv12_p.gate_boxes)
 
-    # MC1 with its gate along x and its C1 pad at the left
-    cap_x = snap_up(inv12_p.activ.x1 + poly_clear + pad_half + gate_clear)
-    cap_y = snap_up(max(TAP_HALF + rule("Act.b"), PSD_BANDS[0][1] + rule("pSD.d")))
-    cap_low, cap_high, cap_gate = long_gate_nmos(canvas, (cap_x, cap_y), sizes.cap_w, sizes.cap_l)
-    cap_activ = Box(cap_x, cap_y, cap_x + sizes.cap_w, cap_y + 2 * end + sizes.cap_l)
+    # MC1 with its gate along y, diagonally NW.d clear of the NWell over the chain pmos
+    cap_y = snap_up(PSD_BANDS[0][1] + rule("pSD.j"))
+    chain_well = (snap_up(inv12_p.activ.x1 + rule("NW.c")), snap(min(inv3_p.activ.y0, inv12_p.activ.y0) - rule("NW.c")))
+    rise = chain_well[1] - (cap_y + sizes.cap_w)
+    cap_x = snap_up(max(inv12_p.activ.x1 + rule("Act.b"), chain_well[0] + math.sqrt(max(0.0, rule("NW.d") ** 2 - rise ** 2))))
+    mc1 = Stack("lv_nmos", (cap_x, cap_y), sizes.cap_w, ["C1"], gate=sizes.cap_l).place(canvas)
+    mc1_left, mc1_right = mc1.regions
+    cap_gate = mc1.gate_boxes[0]
+    cap_activ = mc1.activ
 
     # upper row, lv: the wide pmos in two blocks straddling the top edge of the VDD rail, A with MP8
     # and MP9 (VDD | DB | DR | P_N | SET from the bottom), B with MP6 and MP10 (VDD | D | DB | P_N | CLR)
     # their VDD contacts lie under the rail, the pad of each lower gate clears the rail by M1.b
     pad_y = snap_up(rail_high + m1_space + half_cut)
     block_y = snap(ROW_HEIGHT - rule("Cnt.c") - half_cut)
-    # A's Activ and implant clear a neighbour's ntap1, which runs to the edge under the rail. Beside a
-    # mirrored copy, the gap between the two implants in the tap strip must meet pSD.b and pSD.l, so
-    # near the edge the implant stays out of the strip, and A's source is notched and its gate raised.
+    # A's implant follows the kit's pmos band to the edge, but keeps out of the tap strip there, where a
+    # neighbour's ntap1 runs to the edge. Beside a mirrored copy the gap between the two implants in the
+    # strip must meet pSD.b and pSD.l, so A's source is notched near the edge and its gate raised.
     tap_strip = (PSD_BANDS[1][1], PSD_BANDS[2][0])
     edge_gap = snap_up(max(rule("pSD.b") / 2, rule("pSD.l") / (2 * (tap_strip[1] - tap_strip[0]))))
-    a_x = snap_up(max(rule("Act.b"), rule("pSD.d1") + rule("pSD.i")))
+    # its gates end half of Gat.b from the edge
+    a_x = snap_up(max(edge_activ(), rule("pSD.i") - PSD_OVERHANG, rule("Gat.b") / 2 + rule("Gat.c")))
+    # the contacts of the upper regions end short of the right end, so a riser beside it clears them
+    trim = snap_up(max(0.0, riser_off - gate_clear))
     notch = (snap_up(edge_gap + rule("pSD.c") - a_x), snap_up(tap_strip[1] + rule("pSD.c")))
     bottom = snap_up(max(end, tap_strip[1] + rule("pSD.i") - block_y, notch[1] + rule("Act.c") - block_y, pad_y - pad_half - block_y))
     mid = snap_up(max(shared, pad_y + pad_half + poly_space - block_y - bottom - lv))
-    (_, a_dr, a_set), (a_db_gate, a_pn_gate), a_activ = block(canvas, a_x, block_y, sizes.data_p, bottom, mid, notch)
+    (_, a_dr, a_set), (a_db_gate, a_pn_gate), a_activ = block(canvas, a_x, block_y, sizes.data_p, bottom, mid, notch, trim)
     # between the blocks: A's DB pad and riser, then B's D gate far enough for Gat.b
-    db_x = snap_up(a_activ.x1 + max(gate_clear, pad_off))
+    db_x = snap_up(a_activ.x1 + gate_clear)
     b_x = snap_up(max(db_x + pad_half + poly_space + rule("Gat.c"), db_x + strip + m1_space - inset))
-    (_, b_db, b_clr), (b_d_gate, b_pn_gate), b_activ = block(canvas, b_x, block_y, sizes.data_p, bottom, mid)
-    d_x = snap_up(b_activ.x1 + max(gate_clear, pad_off))
+    (_, b_db, b_clr), (b_d_gate, b_pn_gate), b_activ = block(canvas, b_x, block_y, sizes.data_p, bottom, mid, trim=trim)
+    d_x = snap_up(b_activ.x1 + gate_clear)
 
     # MP11 and MP7 beside B, raised over B's D pad: DB | RB | VDD | RB | RST
     reset_x = snap_up(d_x + strip + m1_space - inset)
@@ -170,8 +180,8 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     d_column = u1.gate_boxes[0]
 
     # MN10, MN9, MN11, MN12, MN8 over the blocks: VSS | DB | SET | P_N | VSS | P_N | CLR | DR | VSS | DB | DR
-    # the first P_N column comes down to the blocks' upper gate between them
-    pn_x = snap((db_x + pad_half + b_activ.x0) / 2)
+    # the first P_N column comes down to the blocks' upper gate next to A
+    pn_x = snap_up(a_activ.x1 + poly_clear + lv / 2)
     u2_x = snap(pn_x - (end + lv + shared + lv / 2))
     u2 = Stack("lv_nmos", (u2_x, snap(n_top - sizes.line_n)), sizes.line_n, ["DB", "P_N", "P_N", "DR", "DB"]).place(canvas)
     u2_wide = canvas.rect("Activ", snap(u2.gate_boxes[3].x1 + poly_clear), snap(n_top - sizes.line_dr), u2.activ.x1, u2.activ.y0 + 0.01)
@@ -183,9 +193,13 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     lv_tap = canvas.rect("Activ", reset_p.activ.x0, ROW_HEIGHT - TAP_HALF, reset_p.activ.x1, ROW_HEIGHT + TAP_HALF)
     contact_row(canvas, ROW_HEIGHT, lv_tap.x0, lv_tap.x1, True)
 
-    # lv NWell, one piece over every lv pmos and the kit's band at the left edge
+    # lv NWell over the lower pmos, stepped up over the chain, over the upper pmos, and the kit's band
+    # at the left edge
     lv_right = snap_up(max(reset_p.activ.x1, b_activ.x1, inv12_p.activ.x1) + rule("NW.c"))
-    canvas.rect("NWell", -BAND_OVERHANG, snap(min(nand_p.activ.y0, inv3_p.activ.y0) - rule("NW.c")), lv_right,
+    lower_top = snap_up(max(stack.activ.y1 for stack in (nand_p, inv3_p, inv12_p)) + rule("NW.c"))
+    canvas.rect("NWell", -BAND_OVERHANG, snap(nand_p.activ.y0 - rule("NW.c")), snap_up(nand_p.activ.x1 + rule("NW.c")), lower_top)
+    canvas.rect("NWell", -BAND_OVERHANG, chain_well[1], chain_well[0], lower_top)
+    canvas.rect("NWell", -BAND_OVERHANG, snap(min(a_activ.y0, reset_p.activ.y0) - rule("NW.c")), lv_right,
                 snap_up(max(a_activ.y1, reset_p.activ.y1) + rule("NW.c")))
     canvas.rect("NWell", -BAND_OVERHANG, BAND[0], band_right, BAND[1])
 
@@ -208,7 +222,9 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     # lower row, hv: the latch nmos left of the VDDH NWell, the latch and output pmos in it, the
     # output nmos right of it, all with gate L_N below gate L
     latch_y = snap_up(max(hv_activ_bottom(), nwell_margin() + rule("NW.c1")))
-    ln_x = snap_up(cap_activ.x1 + max(rule("TGO.b"), rule("TGO.d")) + rule("TGO.a"))
+    notch = (snap_up(max(cap_activ.x1 + rule("TGO.b"), cap_gate.x1 + rule("TGO.d"))),
+             snap_up(cap_activ.y1 + max(rule("TGO.b"), rule("TGO.d"))))
+    ln_x = snap_up(notch[0] + rule("TGO.a"))
     latch_n = Stack("hv_nmos", (ln_x, latch_y), sizes.keeper_n, ["L_N", "L"], horizontal=True).place(canvas)
     nwell_left = snap_up(max(latch_n.activ.x1 + rule("NW.d1"), lv_right + rule("NW.b1")))
     keeper = Stack("hv_pmos", (snap_up(nwell_left + rule("NW.c1")), latch_y), sizes.keeper, ["L_N", "L"], horizontal=True).place(canvas)
@@ -245,15 +261,14 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     # supplies
     for region in (nand_p.regions[0], nand_p.regions[2], inv3_p.regions[1], inv12_p.regions[1]):
         canvas.rect("Metal1", region.x0, region.y0, region.x1, rail_low + 0.01)
-    for region in (nand_n.regions[2], inv3_n.regions[1], inv12_n.regions[1], cap_low):
+    for region in (nand_n.regions[2], inv3_n.regions[1], inv12_n.regions[1], mc1_left, mc1_right):
         canvas.rect("Metal1", region.x0, -0.01, region.x1, region.y1)
 
     # channel heights: the C3 and C2 pads low, the P_N crossing above them, C1 on MC1's gate
     c3_y = snap_up(max(nand_n.activ.y1 + gate_clear, nand_n.regions[2].y1 + m1_space + strip))
     pn_low_y = snap_up(c3_y + strip + m1_space + strip)
-    c1_y = snap_up(max(cap_gate.cy, inv12_n.activ.y1 + gate_clear, inv12_n.regions[1].y1 + m1_space + strip))
-    if c1_y + pad_half > cap_gate.y1 + 1e-9:
-        raise ValueError("C1 pad runs past MC1's gate")
+    c1_y = snap_up(max(inv12_n.activ.y1 + gate_clear, inv12_n.regions[1].y1 + m1_space + strip))
+    mc1_y = snap_up(max(cap_activ.y1 + gate_clear, mc1_left.y1 + m1_space + strip))
 
     # outputs down to their pads
     for p_stack, n_stack, index in ((inv3_p, inv3_n, 0), (inv12_p, inv12_n, 0), (inv12_p, inv12_n, 2)):
@@ -267,12 +282,12 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     wires.m1((c2_col.cx, c3_y), (inv12_p.regions[0].cx, c3_y))
     c1_col = inv12_p.gate_boxes[0]
     poly_contact(canvas, c1_col.cx, c1_y, vertical=False)
-    c1_pad_x = snap(cap_x - gate_clear)
-    c1_pad, _ = poly_contact(canvas, c1_pad_x, c1_y, vertical=False)
-    canvas.rect("GatPoly", c1_pad.x0, cap_gate.y0, cap_gate.x0 + 0.01, cap_gate.y1)
     c1_out = inv12_p.regions[2]
     wires.m1((c1_col.cx, c1_y), (c1_out.cx, c1_y))
-    wires.m1((c1_out.cx, c1_y), (c1_pad_x, c1_y))
+    mc1_x = snap(cap_gate.x0 + rule("Cnt.d") + half_cut)
+    canvas.rect("GatPoly", cap_gate.x0, cap_gate.y1 - 0.01, cap_gate.x1, mc1_y + pad_half)
+    poly_contact(canvas, mc1_x, mc1_y, vertical=False)
+    wires.m1((c1_out.cx, mc1_y), (mc1_x, mc1_y))
 
     # P_N: the pmos middle drain to the nmos end drain, over the C3 pad
     pn_top, pn_bottom = nand_p.regions[1], nand_n.regions[0]
@@ -290,11 +305,8 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
         canvas.rect("GatPoly", column.x0, bar[0], column.x1, column.y0 + 0.01)
     canvas.pin("Metal1", "CLK", clk_pin)
 
-    # MC1's source strip to VSS at its right, with the latch nmos VSS
-    vss_x = snap(cap_activ.x1 - inset - strip)
-    canvas.rect("Metal1", cap_high.x0, cap_high.y0, vss_x + strip, cap_high.y1)
-    canvas.rect("Metal1", vss_x - strip, -0.01, vss_x + strip, max(cap_high.y1, ln_vss.y1))
-    canvas.rect("Metal1", vss_x - strip, ln_vss.y0, ln_vss.x1, ln_vss.y1)
+    # the latch nmos VSS to MC1's right strip
+    canvas.rect("Metal1", mc1_right.x0, ln_vss.y0, ln_vss.x1, ln_vss.y1)
 
     # latch wiring, lower row
     # L and L_N strips from the latch nmos to the keeper; the L riser and L_N drop between them
@@ -454,7 +466,6 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     hv_right = max(pd.activ.x1, out_n.activ.x1)
     lv_activ_right = max(u1.activ.x1, reset_p.activ.x1)
     lv_gate_right = max(box.x1 for box in u1.gate_boxes + reset_p.gate_boxes)
-    notch = (snap_up(cap_activ.x1 + max(rule("TGO.b"), rule("TGO.d"))), snap_up(cap_activ.y1 + rule("TGO.b")))
     frame = Template(sites_for(canvas, nwell_right, hv_right), lv_activ_right, lv_gate_right, (nwell_left, nwell_right),
                      hv_right, (nwell_margin(), nwell_top), tgo_notch=notch, lv_drawn=True)
     frame.draw(canvas)
