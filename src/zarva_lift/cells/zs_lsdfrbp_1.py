@@ -148,7 +148,7 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     # strip must meet pSD.b and pSD.l, so A's source is notched near the edge and its gate raised.
     tap_strip = (PSD_BANDS[1][1], PSD_BANDS[2][0])
     edge_gap = snap_up(max(rule("pSD.b") / 2, rule("pSD.l") / (2 * (tap_strip[1] - tap_strip[0]))))
-    # its gates end half of Gat.b from the edge
+    # A's gates end half of Gat.b from the edge, for a mirrored copy beside it
     a_x = snap_up(max(edge_activ(), rule("pSD.i") - PSD_OVERHANG, rule("Gat.b") / 2 + rule("Gat.c")))
     # the contacts of the upper regions end short of the right end, so a riser beside it clears them
     trim = snap_up(max(0.0, riser_off - gate_clear))
