@@ -135,6 +135,69 @@ The figures of the zs cells come from ``signoff sim signoff/zarva.toml isolo_del
 
 The 10 fF load alone takes 10 fF x V x V per cycle from the supply of the output, 11.7 fJ at ss and 14.4 fJ at tt from VDD and 90 fJ at ss and 109 fJ at tt from VDDH. The energy figure of the delay benches is checked against that calculation on stand-in cells in tests/test_benches.py. zs_isolo_1 draws as much per cycle as sg13g2_and2_1 and leaks as much, but is 52 ps slower on the rise at ss because A passes an inverter and a NOR with two pmos in series. zs_hvisolo_1 switches its output over the whole of VDDH through thick-oxide devices and is 100 to 125 ps slower than sg13g2_and2_1 at ss. More than half of its energy is the 10 fF load at VDDH.
 
+zs_lsdfrbp_1 against sg13g2_dfrbp_1 and zs_lsup_1
+-------------------------------------------------
+
+benches/cq_pair.sp clocks zs_lsdfrbp_1 and, beside it, the kit's sg13g2_dfrbp_1 whose Q drives zs_lsup_1, with the same CLK, D and RESET_B, 100 ps transitions (20 to 80%) on CLK and D and 10 fF on Q of zs_lsdfrbp_1 and on X of zs_lsup_1. Each design has supplies of its own. CLK to Q is taken from CLK at half of VDD to the output at half of its own supply. The energy is that delivered by VDD and VDDH of each design, the 10 fF load included, over four clock cycles in which D toggles (so that Q changes at every edge) and over two in which D is held low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - zs_lsdfrbp_1
+     - sg13g2_dfrbp_1 and zs_lsup_1
+     - sg13g2_dfrbp_1 alone
+   * - area (um2)
+     - 105.24
+     - 110.68 (52.62 and 58.06)
+     - 52.62
+   * - CLK to Q rise at ss (ps)
+     - 738.1
+     - 818.7
+     - 315.6
+   * - CLK to Q fall at ss (ps)
+     - 1057.3
+     - 1113.2
+     - 326.3
+   * - CLK to Q rise at tt (ps)
+     - 414.9
+     - 459.7
+     - 212.1
+   * - CLK to Q fall at tt (ps)
+     - 599.4
+     - 668.3
+     - 217.1
+   * - energy per cycle, D toggling, ss (fJ)
+     - 265.5
+     - 219.2
+     -
+   * - energy per cycle, D held, ss (fJ)
+     - 64.8
+     - 17.3
+     -
+   * - energy per cycle, D toggling, tt (fJ)
+     - 316.4
+     - 259.5
+     -
+   * - energy per cycle, D held, tt (fJ)
+     - 83.7
+     - 21.4
+     -
+   * - failing CLK transition, ss and tt (ns)
+     - none up to 20, at either edge
+     - not measured
+     - not measured
+
+The delays and energies come from ``signoff sim signoff/zarva.toml cq_pair --corner ss`` and ``--corner tt`` on the extracted cells, and the row lsdfrbp_clk_to_q_margin of ``signoff run signoff/zarva.toml`` holds the ss margin of the worse edge, 55.9 ps (44.8 ps at tt). The failing transition is from ``signoff sim signoff/zarva.toml slow_clock --corner ss`` and ``--corner tt`` (the stretch row lsdfrbp_fail_slew), which printed 20 ns and lsdfrbp_never_failed = 1 at both corners. The area of zs_lsdfrbp_1 is signoff's figure zs_lsdfrbp_1.area_um2, and that of the kit cell its LEF size, 13.92 by 3.78 um.
+
+The merged cell is 5 % smaller than the pair and faster on both edges, but only by 56 ps at ss on the slower edge. The aim of a CLK to Q of at most 0.6 times the pair's is missed: the worse edge is 0.95 times the pair's at ss (the figure ratio of the bench) and 0.90 at tt. The pair spends 316 to 326 ps in the kit's flip-flop and the rest in zs_lsup_1's latch. zs_lsdfrbp_1 replaces the first part by its pulse generator, two gates from CLK to a pulse line, but keeps a latch of the same kind, whose slower node is pulled up by a 0.3 um hv pmos. Q falling waits for that node, L_N. ``python -m zarva_lift.char.flop --wiring`` runs the extracted cell at ss once as it is and once without the wiring capacitance of L and L_N (2.5 and 2.2 fF): the edges become 640 and 827 ps, so that wiring costs 98 ps on the rise and 230 ps on the fall. A layout that shortens L and L_N is the largest gain left (Cells, zs_lsdfrbp_1, Layout).
+
+The pulse generator fires at every clock edge, so zs_lsdfrbp_1 draws 48 fJ per cycle more than the pair at ss with D held, and about 21 % more with D toggling.
+
+.. figure:: slow_clock_zs_lsdfrbp_1_ss.svg
+
+   Q over VDDH of the two copies in benches of the slow-clock experiment at ss, after the rising edge and after the falling edge of the same CLK transition, for the transitions that the bench ran. The file is written by ``python3 -m zarva_lift.slow_clock``, the command of the slow_clock bench, into build/slow_clock/, and this copy was taken from the run of ``signoff run signoff/zarva.toml`` at the commit that added the cell.
+
 Voltage across lv devices
 -------------------------
 
@@ -192,8 +255,22 @@ benches/lv_stress.sp takes every cell of the library through the four power mode
      - 1226
      - 1.038
      - isolo_lv_stress, met
+   * - zs_lsdfrbp_1, ss
+     - 42.7
+     - 1185
+     - 1185
+     - 1146
+     - 1.097
+     - lsdfrbp_lv_stress, met
+   * - zs_lsdfrbp_1, tt
+     - 121
+     - 1316
+     - 1316
+     - 1250
+     - 1.096
+     - lsdfrbp_lv_stress, met
 
-The figures are from ``signoff sim signoff/zarva.toml lv_stress --corner ss`` and ``--corner tt``. zs_hvisolo_1 has no lv device and prints no figure. The excess over 1.00 is the overshoot of lv-driven nodes on 100 ps edges, A_N in the shifters and the NOR's nodes in zs_isolo_1. The first layout of zs_isolo_1, without the capacitors on ISO and with MP3 next to X, gave 1.202 at ss and 1.189 at tt from the same bench (Cells, zs_isolo_1). The faults check plants the wiring of the plan's first zs_isolo_1, ISO_N straight on the lv gates of the NOR (tests/faults/isolo_iso_n_on_lv_gate.patch), and the row isolo_lv_stress catches it at 2.79 times VDD. tests/test_stress.py also runs the deck with a stand-in isolation cell wired that way and reads VDDH over VDD, 2.78 at ss.
+The figures are from ``signoff sim signoff/zarva.toml lv_stress --corner ss`` and ``--corner tt``, the zs_lsdfrbp_1 rows from ``signoff run signoff/zarva.toml`` at the commit that added the cell. zs_hvisolo_1 has no lv device and prints no figure. In zs_lsdfrbp_1 the largest voltage is across the lower nmos of the pulse NAND (MN5), from gate to source, just after a falling CLK edge: the inner node N4 dips below VSS while C3 is already high, as the inner node of any nmos stack does on a fast edge. zs_lsdfrbp_1 keeps only 3 mV under the bound at ss, and its margin against the kit's own gates is discussed in Cells, zs_lsdfrbp_1, Sizing. The excess over 1.00 is the overshoot of lv-driven nodes on 100 ps edges, A_N in the shifters and the NOR's nodes in zs_isolo_1. The first layout of zs_isolo_1, without the capacitors on ISO and with MP3 next to X, gave 1.202 at ss and 1.189 at tt from the same bench (Cells, zs_isolo_1). The faults check plants the wiring of the plan's first zs_isolo_1, ISO_N straight on the lv gates of the NOR (tests/faults/isolo_iso_n_on_lv_gate.patch), and the row isolo_lv_stress catches it at 2.79 times VDD. tests/test_stress.py also runs the deck with a stand-in isolation cell wired that way and reads VDDH over VDD, 2.78 at ss.
 
 Power modes
 -----------

@@ -46,7 +46,7 @@ A cell is laid out in columns from left to right:
 3. The VDDH NWell for the hv pmos, tied by its own ntap1 to the VDDH track.
 4. A second PWell gap up to the right edge.
 
-The gaps exist because an hv nmos must keep NW.d1 (0.62 um) from any NWell, and because the VDDH NWell must keep NW.b1 (1.80 um) from every NWell on another net. At the left this is the lv band. At the right it is the band of the neighbouring cell. The kit's cells draw their band 0.24 um past their edges, but sg13g2_o21ai_1, sg13g2_nor2b_1, sg13g2_dlhq_1 and sg13g2_slgcp_1 reach up to 0.30 um, so every spacing to a neighbour's band is taken from 0.30 um inside the outline (NEIGHBOUR_OVERHANG in template.py, held to the kit's library by a test in tests/test_template.py). A right gap is therefore at least 2.10 um wide. The cell's generator places its devices and hands the template the right edge of the lv Activ and gate (none where the cell draws its own lv column), the span of the VDDH NWell and the right edge of the hv Activ. The template computes the remaining edges from these and raises TemplateError when the VDDH NWell breaks NW.b1 to a neighbour's band or comes within NW.f of a ptap1 strip, or when the oxide comes within TGO.b of the right edge.
+The gaps exist because an hv nmos must keep NW.d1 (0.62 um) from any NWell, and because the VDDH NWell must keep NW.b1 (1.80 um) from every NWell on another net. At the left this is the lv band. At the right it is the band of the neighbouring cell. The kit's cells draw their band 0.24 um past their edges, but sg13g2_o21ai_1, sg13g2_nor2b_1, sg13g2_dlhq_1 and sg13g2_slgcp_1 reach up to 0.30 um, so every spacing to a neighbour's band is taken from 0.30 um inside the outline (NEIGHBOUR_OVERHANG in template.py, held to the kit's library by a test in tests/test_template.py). A right gap is therefore at least 2.10 um wide. The cell's generator places its devices and hands the template the right edge of the lv Activ and gate (none where the cell draws its own lv column), the span of the VDDH NWell and the right edge of the hv Activ. A cell whose lv column does not fit the kit's band, zs_lsdfrbp_1, sets lv_drawn and draws its own lv NWell, ntap1 and lv pmos implant, and the template then keeps only the oxide clear of the lv edges. The template computes the remaining edges from these and raises TemplateError when the VDDH NWell breaks NW.b1 to a neighbour's band or comes within NW.f of a ptap1 strip, or when the oxide comes within TGO.b of the right edge.
 
 The columns need not run the full height. In zs_lsup_1 the lv band is cut down to the lv pmos and a strip up to its ntap1, and the VDDH NWell covers only the upper row, so that the two can lie diagonally 1.80 um apart, the lower row is PWell from the band to the right gap and holds both pull-downs in one Activ, and the upper row holds the pmos between two narrow gaps. The generator checks NW.b1 between every piece of the two wells itself.
 

@@ -101,3 +101,27 @@ def test_series_gating_restores_the_nor_stacks():
     assert "XMP9 SET P_N S1 VDD" in text and "XMP8 S1 DB VDD VDD" in text
     assert "XMP12 R1 D VDD VDD" in text and "XMN12 CLR D VSS VSS" in text
     assert "DR DB VDD" not in text
+
+
+EXTRACTED = """.subckt zs_lsdfrbp_1 CLK D RESET_B Q Q_N VDD VDDH VSS
+Cw1 VSS l 1e-15
+Cw2 l_n L 4e-16
+Cw3 clr VSS 2e-15
+.ends
+"""
+
+
+def test_without_wiring_drops_only_the_latch_capacitors():
+    text = flop.without_wiring(EXTRACTED, ("l", "l_n"))
+    assert "Cw1" not in text and "Cw2" not in text
+    assert "Cw3 clr VSS 2e-15" in text
+
+
+def test_without_wiring_fails_when_nothing_touches_the_nets():
+    with pytest.raises(MeasureError, match="no wiring capacitor"):
+        flop.without_wiring(EXTRACTED, ("q",))
+
+
+def test_wiring_fails_without_an_extracted_netlist(tmp_path):
+    with pytest.raises(MeasureError, match="signoff extract"):
+        flop.wiring(tmp_path / "none.spice")

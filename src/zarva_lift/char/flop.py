@@ -278,6 +278,34 @@ def study():
         print(f"hold time at {corner}: {number(value and value * 1e3)} ps")
 
 
+EXTRACTED = ROOT / "build" / "extracted" / "zs_lsdfrbp_1.spice"
+LATCH_NETS = ("l", "l_n")
+
+
+def without_wiring(text, nets):
+    """The extracted netlist less the wiring capacitors that touch any of the nets."""
+    kept, dropped = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("Cw") and {name.lower() for name in fields[1:3]} & set(nets):
+            dropped += 1
+            continue
+        kept.append(line)
+    if not dropped:
+        raise MeasureError(f"no wiring capacitor touches {', '.join(nets)}")
+    return "\n".join(kept) + "\n"
+
+
+def wiring(path=EXTRACTED):
+    """CLK to Q at ss of the extracted cell, with and without the wiring of the latch nodes."""
+    if not Path(path).exists():
+        raise MeasureError(f"no {path}: run signoff extract signoff/zarva.toml zs_lsdfrbp_1 first")
+    text = Path(path).read_text()
+    for name, cell in (("extracted", text), ("without the wiring of L and L_N", without_wiring(text, LATCH_NETS))):
+        result = transient(cell, "ss")
+        print(f"{name:32} rise {number(result['rise_ps'])} ps, fall {number(result['fall_ps'])} ps")
+
+
 KICKS = {
     "drawn": lambda: subckt(),
     "chain L 0.75, no MC1": lambda: subckt(dict(MC1=None, **{name: (0.3, 1, 0.75) for name in CHAIN})),
@@ -303,9 +331,12 @@ def kicks():
 def main():
     parser = argparse.ArgumentParser(prog="python -m zarva_lift.char.flop")
     parser.add_argument("--kicks", action="store_true", help="largest excursion of the lv nets on 100 ps edges")
+    parser.add_argument("--wiring", action="store_true", help="CLK to Q of the extracted cell with and without the latch wiring")
     args = parser.parse_args()
     if args.kicks:
         kicks()
+    elif args.wiring:
+        wiring()
     else:
         study()
 
