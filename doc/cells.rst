@@ -1266,6 +1266,10 @@ At ss an hv nmos with 1.08 V on its gate is barely on, so the pulse must last un
      - 779, 989
      - 2.21
      - 1.57
+   * - latch pmos 0.45 um and reset pull-down 3.0 um
+     - 777, 973
+     - 2.26
+     - 1.59, but the reset fails here and at the skew case
    * - set and clear pull-downs 3.0 um
      - 770, 1069
      - 1.98
@@ -1275,7 +1279,7 @@ At ss an hv nmos with 1.08 V on its gate is barely on, so the pulse must last un
      - 1.90
      - 1.69
 
-A chain of minimum-length inverters gives a pulse of 250 ps at ss whose peak does not turn the pull-downs on enough to flip the latch, the runt that the plan warns of. The three chain inverters therefore have 0.5 um gates, and MC1 (2.0 by 1.0 um) loads C1. MC1 lengthens the pulse to 2.25 times the write time at ss and 2.07 times at skew_sf, so the write keeps more than the 1.5 times margin that the shifters keep at skew_sf. Its main purpose, though, is to hold C1 within the rails. A chain of 0.75 um gates without MC1 gives the same pulse, but each 100 ps CLK edge couples enough of the long channels' charge into C1 to take it 0.29 V past the rail at ss. ``python -m zarva_lift.char.flop --kicks`` prints the largest excursion of any lv net beyond VSS or VDD on 100 ps edges, over VDD:
+A chain of minimum-length inverters gives a pulse of 250 ps at ss whose peak does not turn the pull-downs on enough to flip the latch, the runt that the plan warns of. The three chain inverters therefore have 0.5 um gates, and MC1 (2.0 by 1.0 um) loads C1. MC1 lengthens the pulse to 2.25 times the write time at ss and 2.07 times at skew_sf, so the write keeps more than the 1.5 times margin that the shifters keep at skew_sf. Its main purpose, though, is to hold C1 within the rails. A chain of 0.75 um gates without MC1 gives nearly the same pulse (1269 ps at ss), but each 100 ps CLK edge couples enough of the long channels' charge into C1 to take it 0.29 V past the rail at ss. ``python -m zarva_lift.char.flop --kicks`` prints the largest excursion of any lv net beyond VSS or VDD on 100 ps edges, over VDD:
 
 .. list-table:: Largest excursion of an lv net over VDD, schematic
    :header-rows: 1
@@ -1301,7 +1305,7 @@ A chain of minimum-length inverters gives a pulse of 250 ps at ss whose peak doe
 
 The first schematic gated the pulse with two NOR gates, whose pmos stacks leave an inner node floating between two off devices for as long as D keeps the upper pmos off. Each edge of the 2 um wide gates then moves that node 0.19 V past VDD, as it does in the kit's sg13g2_nor2_1 with 100 ps edges. The drawn cell passes DR and DB onto the pulse lines through MP9 and MP10 instead, so every lv net is driven at all times. This costs no device: the upper pmos of each stack became the pull-up of DR and of DB.
 
-The pull-downs are 4.0 um in two fingers against 0.3 um latch pmos. The reset pull-down MN16 has the width of MN15, because the reset is a static fight against MP17 and a 3.0 um MN16 loses it at the skew case once the latch pmos are 1.5 times wider. With 0.45 um latch pmos every other write still holds at skew and skew_sf (the row above), so the latch pmos keep the 1.5 times margin of the shifters. The outputs are one finger. Two fingers make Q rise 47 ps faster at ss, but load L and L_N, so the slower edge (Q falling, which waits for L_N to rise through MP18) gets 72 ps slower.
+The pull-downs are 4.0 um in two fingers against 0.3 um latch pmos. The reset pull-down MN16 has the width of MN15, because the reset is a static fight against MP17 and a 3.0 um MN16 loses it at the skew case once the latch pmos are 1.5 times wider. With 0.45 um latch pmos every write and the reset still hold at skew and skew_sf (the table above), so the latch pmos keep the 1.5 times margin of the shifters. The outputs are one finger. Two fingers make Q rise 47 ps faster at ss, but load L and L_N, so the slower edge (Q falling, which waits for L_N to rise through MP18) gets 72 ps slower.
 
 With the drawn sizes the flip-flop still captures both levels and resets at the skew case down to VDD = 0.996 V, where the pull-downs no longer win against the latch pmos, whatever the pulse width. The hold time, the least delay from CLK at half of VDD to a falling D at which the rising D is still captured, is 902 ps at ss and 586 ps at tt. It is set by the pulse and is long for a flip-flop of this speed. Both figures are from the same command, which finds them by bisection in 8 steps. A path into D must be at least that slow, so cfgreg's hold fixing must cover it.
 
