@@ -47,7 +47,6 @@ class Wires:
         self.path("Metal2", rule("M2.a"), points)
 
 
-
 def join_columns(canvas, lower, upper):
     for low, high in zip(lower, upper):
         canvas.rect("GatPoly", low.x0, low.y1 - 0.01, low.x1, high.y0 + 0.01)
