@@ -330,15 +330,42 @@ Every figure below is from ``signoff sim signoff/zarva.toml BENCH --corner ss`` 
      - -10 to 10
      - 0, 0.00007
      - 0, 0.0000003
+   * - swing, VDDH minus Q high and Q low, zs_lsdfrbp_1 (mV)
+     - lsdfrbp_swing_high, lsdfrbp_swing_low
+     - -10 to 10
+     - 0, 0.00005
+     - 0, -0.000004
+   * - swing, Q at the end of a 6 ns reset from Q high, with a CLK edge and D high during it (mV)
+     - lsdfrbp_reset_low
+     - -10 to 10
+     - 0.00008
+     - 0.0000004
+   * - retention, VDDH minus Q after VDD has been at 0 V for 1 ms and returned, Q stored high (mV)
+     - lsdfrbp_keeps_high
+     - -50 to 50
+     - 0
+     - 0
+   * - retention, Q after the same, Q stored low (mV)
+     - lsdfrbp_keeps_low
+     - -50 to 50
+     - 0.00008
+     - 0.0000004
+   * - retention, current from VDDH while VDD is off, the larger stored state (nA)
+     - lsdfrbp_core_off_iddh
+     - at most 10
+     - 0.102
+     - 0.0013
 
-The swing rows with the suffix _skew run at ss with VDDH 3.6 V and -40 C (``signoff sim signoff/zarva.toml swing --corner ss --at temp=-40,vddh=3.6``), where both cells give 0 mV high gap and under 0.00001 mV low level.
+The swing rows with the suffix _skew run at ss with VDDH 3.6 V and -40 C (``signoff sim signoff/zarva.toml swing --corner ss --at temp=-40,vddh=3.6``), where all three cells give 0 mV high gap and under 0.00001 mV low level, and the reset row lsdfrbp_reset_low_skew reads 0.00000001 mV. The zs_lsdfrbp_1 rows were made by ``signoff run signoff/zarva.toml`` at the commit that added the cell.
+
+benches/retention.sp first stores a 1 in one copy of zs_lsdfrbp_1 and a 0 in another, then takes VDD, CLK, D and RESET_B to 0 V together in 1 us, holds them there for 1 ms and brings VDD and RESET_B back in 1 us. Each copy has a VDDH source of its own, whose current is averaged over the middle 0.8 ms of the off period. The transient steps are at most 100 ns, so that each VDD ramp has ten points: with steps of up to 1 us the solver flipped the stored 1 during the ramp back up in a layout of the cell drawn before the present one, while 10 ns, 30 ns and 100 ns steps kept it.
 
 The first zs_lsup_1, with its pmos-only keeper, settled with X near 1.1 V and drew about 80 uA from VDDH in the power-up case at tt. The redrawn cell comes up low at both corners and at both ramps, and draws leakage only.
 
 Sign-off state
 --------------
 
-``signoff run signoff/zarva.toml`` ends in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for zs_lsup_1, zs_lsupen_1, zs_isolo_1 and zs_hvisolo_1. The abutment check places the four cells beside sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_fill_1, sg13g2_slgcp_1 and sg13g2_dlhq_1. routed, liberty, arcs and the spec rows of cells that are not drawn yet stay open on the pending list. The faults check plants five faults: hv_pulldown_contact (the contacts of the source shared by MN2 and MN1 removed) and lsupen_pins_swapped (the A and EN pin labels swapped) are caught by lvs, rule_nudged_table by ``zarva-lift rules check``, rule_nudged_layout (Gat.a3 set to 0.445 um) by drc, and isolo_iso_n_on_lv_gate by the row isolo_lv_stress.
+``signoff run signoff/zarva.toml`` ends in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for zs_lsup_1, zs_lsupen_1, zs_isolo_1, zs_hvisolo_1 and zs_lsdfrbp_1. The abutment check places the five cells beside sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_fill_1, sg13g2_slgcp_1 and sg13g2_dlhq_1. routed, liberty, arcs, the spec rows of cells that are not drawn yet and lsdfrbp_clock_slew_margin, which divides by the CLK max_transition of a Liberty that does not exist yet, stay open on the pending list. The faults check plants six faults: hv_pulldown_contact (the contacts of the source shared by MN2 and MN1 removed), lsupen_pins_swapped (the A and EN pin labels swapped) and pulse_chain_cut (the wire from C1 to the gates of the second chain inverter of zs_lsdfrbp_1 removed) are caught by lvs, rule_nudged_table by ``zarva-lift rules check``, rule_nudged_layout (Gat.a3 set to 0.445 um) by drc, and isolo_iso_n_on_lv_gate by the row isolo_lv_stress.
 
 CI time
 -------
