@@ -125,3 +125,8 @@ def test_without_wiring_fails_when_nothing_touches_the_nets():
 def test_wiring_fails_without_an_extracted_netlist(tmp_path):
     with pytest.raises(MeasureError, match="signoff extract"):
         flop.wiring(tmp_path / "none.spice")
+
+
+def test_limits_fail_without_an_extracted_netlist(tmp_path):
+    with pytest.raises(MeasureError, match="signoff extract"):
+        flop.limits(tmp_path / "none.spice")

@@ -296,11 +296,27 @@ def without_wiring(text, nets):
     return "\n".join(kept) + "\n"
 
 
-def wiring(path=EXTRACTED):
-    """CLK to Q at ss of the extracted cell, with and without the wiring of the latch nodes."""
+def extracted(path=EXTRACTED):
     if not Path(path).exists():
         raise MeasureError(f"no {path}: run signoff extract signoff/zarva.toml zs_lsdfrbp_1 first")
-    text = Path(path).read_text()
+    return Path(path).read_text()
+
+
+def limits(path=EXTRACTED):
+    """Lowest VDD that writes at the skew case, and the hold time at ss and tt, of the extracted cell."""
+    cell = extracted(path)
+    with ThreadPoolExecutor(JOBS) as pool:
+        lowest = pool.submit(lowest_vdd, cell, "skew")
+        holds = {corner: pool.submit(hold_time, cell, corner) for corner in ("ss", "tt")}
+        lowest, holds = lowest.result(), {corner: job.result() for corner, job in holds.items()}
+    print(f"extracted, lowest VDD that writes at skew (ss, VDDH 3.6 V, -40 C): {number(lowest, 3)} V")
+    for corner, value in holds.items():
+        print(f"extracted, hold time at {corner}: {number(value and value * 1e3)} ps")
+
+
+def wiring(path=EXTRACTED):
+    """CLK to Q at ss of the extracted cell, with and without the wiring of the latch nodes."""
+    text = extracted(path)
     for name, cell in (("extracted", text), ("without the wiring of L and L_N", without_wiring(text, LATCH_NETS))):
         result = transient(cell, "ss")
         print(f"{name:32} rise {number(result['rise_ps'])} ps, fall {number(result['fall_ps'])} ps")
@@ -332,11 +348,14 @@ def main():
     parser = argparse.ArgumentParser(prog="python -m zarva_lift.char.flop")
     parser.add_argument("--kicks", action="store_true", help="largest excursion of the lv nets on 100 ps edges")
     parser.add_argument("--wiring", action="store_true", help="CLK to Q of the extracted cell with and without the latch wiring")
+    parser.add_argument("--limits", action="store_true", help="lowest VDD at the skew case and hold time of the extracted cell")
     args = parser.parse_args()
     if args.kicks:
         kicks()
     elif args.wiring:
         wiring()
+    elif args.limits:
+        limits()
     else:
         study()
 
