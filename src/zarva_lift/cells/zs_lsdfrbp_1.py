@@ -210,31 +210,23 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     canvas.rect("pSD", snap(reset_p.activ.x0 - rule("pSD.i")), snap(reset_p.activ.y0 - rule("pSD.i")),
                 snap_up(reset_p.activ.x1 + rule("pSD.i")), snap_up(reset_p.activ.y1 + rule("pSD.i")))
 
-    # upper row, hv: the pull-downs, two fingers each: VSS | RST | L | RST | VSS | CLR | L | CLR | VSS | SET | L_N | SET | VSS
-    pd_y = snap(HEIGHT - hv_activ_bottom() - sizes.pulldown_finger)
-    pd_x = snap_up(max(lv_right + rule("NW.d1"), max(u1.activ.x1, reset_p.activ.x1) + rule("TGO.b") + rule("TGO.a")))
-    pd = Stack("hv_nmos", (pd_x, pd_y), sizes.pulldown_finger, ["RST", "RST", "CLR", "CLR", "SET", "SET"]).place(canvas)
-    pd_vss = pd.regions[0::2]
-    pd_l1, pd_l2, pd_ln = pd.regions[1::2]
-    rst1, rst2, clr1, clr2, set1, set2 = pd.gate_boxes
-
     # lower row, hv: the latch nmos left of the VDDH NWell, the latch and output pmos in it, the
-    # output nmos right of it, all with gate L_N below gate L
+    # output nmos right of it, all with gate L below gate L_N, so that the L drains face the pull-downs
     latch_y = snap_up(max(hv_activ_bottom(), nwell_margin() + rule("NW.c1")))
     notch = (snap_up(max(cap_activ.x1 + rule("TGO.b"), cap_gate.x1 + rule("TGO.d"))),
              snap_up(cap_activ.y1 + max(rule("TGO.b"), rule("TGO.d"))))
     ln_x = snap_up(notch[0] + rule("TGO.a"))
-    latch_n = Stack("hv_nmos", (ln_x, latch_y), sizes.keeper_n, ["L_N", "L"], horizontal=True).place(canvas)
+    latch_n = Stack("hv_nmos", (ln_x, latch_y), sizes.keeper_n, ["L", "L_N"], horizontal=True).place(canvas)
     nwell_left = snap_up(max(latch_n.activ.x1 + rule("NW.d1"), lv_right + rule("NW.b1")))
-    keeper = Stack("hv_pmos", (snap_up(nwell_left + rule("NW.c1")), latch_y), sizes.keeper, ["L_N", "L"], horizontal=True).place(canvas)
-    out_p = Stack("hv_pmos", (snap_up(keeper.activ.x1 + max(rule("Act.b"), rule("Gat.b1"))), latch_y), sizes.out_p, ["L_N", "L"],
+    keeper = Stack("hv_pmos", (snap_up(nwell_left + rule("NW.c1")), latch_y), sizes.keeper, ["L", "L_N"], horizontal=True).place(canvas)
+    out_p = Stack("hv_pmos", (snap_up(keeper.activ.x1 + max(rule("Act.b"), rule("Gat.b1"))), latch_y), sizes.out_p, ["L", "L_N"],
                   horizontal=True).place(canvas)
     nwell_right = snap_up(out_p.activ.x1 + rule("NW.c1"))
-    out_n = Stack("hv_nmos", (snap_up(nwell_right + rule("NW.d1")), latch_y), sizes.out_n, ["L_N", "L"], horizontal=True).place(canvas)
-    ln_l, ln_vss, ln_ln = latch_n.regions
-    k_l, k_vddh, k_ln = keeper.regions
-    op_q, op_vddh, op_qn = out_p.regions
-    on_q, on_vss, on_qn = out_n.regions
+    out_n = Stack("hv_nmos", (snap_up(nwell_right + rule("NW.d1")), latch_y), sizes.out_n, ["L", "L_N"], horizontal=True).place(canvas)
+    ln_ln, ln_vss, ln_l = latch_n.regions
+    k_ln, k_vddh, k_l = keeper.regions
+    op_qn, op_vddh, op_q = out_p.regions
+    on_qn, on_vss, on_q = out_n.regions
 
     # gate lines through all four, each as wide as the narrower gate where they meet
     lines = []
@@ -243,7 +235,7 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
         for left, right in zip(gates, gates[1:]):
             canvas.rect("GatPoly", left.x1 - 0.01, max(left.y0, right.y0), right.x0 + 0.01, min(left.y1, right.y1))
         lines.append(snap((max(gate.y0 for gate in gates) + min(gate.y1 for gate in gates)) / 2))
-    ln_line_y, l_line_y = lines
+    l_line_y, ln_line_y = lines
 
     # VDDH ntap1 above the pmos, NW.e1 inside the top of the VDDH NWell
     tap_height = snap_up(2 * rule("Cnt.c") + rule("Cnt.a"))
@@ -251,10 +243,27 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     hv_tap = canvas.rect("Activ", keeper.activ.x0, tap_y, out_p.activ.x1, tap_y + tap_height)
     hv_tap_cuts = contact_row(canvas, hv_tap.cy, hv_tap.x0, hv_tap.x1, True)
     nwell_top = snap_up(hv_tap.y1 + rule("NW.e1"))
-    if nwell_top + rule("NW.d1") > pd.activ.y0 + 1e-9:
-        raise ValueError("VDDH NWell too close under the pull-downs")
     canvas.rect("pSD", snap(keeper.activ.x0 - rule("pSD.i1")), snap(latch_y - rule("pSD.c")),
                 snap_up(out_p.activ.x1 + rule("pSD.i1")), snap_up(keeper.activ.y1 + rule("pSD.c")))
+
+    # upper row, hv: the pull-downs, two fingers each: VSS | RST | L | RST | VSS | CLR | L | CLR | VSS | SET | L_N | SET | VSS,
+    # NW.d1 above the VDDH NWell
+    pd_y = snap_up(nwell_top + rule("NW.d1"))
+    pd_x = snap_up(max(lv_right + rule("NW.d1"), max(u1.activ.x1, reset_p.activ.x1) + rule("TGO.b") + rule("TGO.a")))
+    pd = Stack("hv_nmos", (pd_x, pd_y), sizes.pulldown_finger, ["RST", "RST", "CLR", "CLR", "SET", "SET"], bare=(1, 2, 3, 5)).place(canvas)
+    rst1, rst2, clr1, clr2, set1, set2 = pd.gate_boxes
+    # the L and L_N drains are contacted only at their lower ends, where the wiring to the latch
+    # starts; the rest of each drain is bare diffusion, which carries the small pull-down current.
+    # The L link crosses the VSS region between the L drains below its contacts.
+    drain_reach = 2 * (rule("Cnt.c") + rule("Cnt.a")) + rule("Cnt.b")
+    drains = []
+    for left, right in ((rst1, rst2), (clr1, clr2), (set1, set2)):
+        cuts = contact_row(canvas, snap((left.x1 + right.x0) / 2), pd.activ.y0, pd.activ.y0 + drain_reach, False)
+        drains.append(canvas.rect("Metal1", cuts[0].x0, cuts[0].y0 - cap, cuts[0].x1, cuts[-1].y1 + cap))
+    pd_l1, pd_l2, pd_ln = drains
+    link_y = snap(pd_l1.y0 + strip)
+    cuts = contact_row(canvas, snap((rst2.x1 + clr1.x0) / 2), snap(link_y + strip + m1_space + cap - rule("Cnt.c")), pd.activ.y1, False)
+    pd_vss = [pd.regions[0], canvas.rect("Metal1", cuts[0].x0, cuts[0].y0 - cap, cuts[0].x1, cuts[-1].y1 + cap), pd.regions[4], pd.regions[6]]
 
     # lower row wiring
     # supplies
@@ -412,10 +421,12 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     for region in u2_vss + [u1_vss]:
         canvas.rect("Metal1", region.x0, region.y0, region.x1, HEIGHT + 0.01)
 
-    # pull-downs: each pair of gates joined by a bar under the Activ
+    # pull-downs: the RST pair joined by a bar under the Activ, the CLR and SET pairs by bars over it
     bar_y = snap(pd.activ.y0 - gate_clear)
-    for first, second in ((rst1, rst2), (clr1, clr2), (set1, set2)):
-        canvas.rect("GatPoly", first.x0, bar_y - pad_half, second.x1, first.y0 + 0.01)
+    top_bar_y = snap_up(pd.activ.y1 + gate_clear)
+    canvas.rect("GatPoly", rst1.x0, bar_y - pad_half, rst2.x1, rst1.y0 + 0.01)
+    for first, second in ((clr1, clr2), (set1, set2)):
+        canvas.rect("GatPoly", first.x0, first.y1 - 0.01, second.x1, top_bar_y + pad_half)
     for region in pd_vss:
         canvas.rect("Metal1", region.x0, region.y0, region.x1, HEIGHT + 0.01)
 
@@ -426,7 +437,7 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     wires.m1((r_rst.cx, u1_rst.y1 - strip), (r_rst.cx, bar_y), (rst_pad_x, bar_y))
 
     # CLR and SET: Metal2 from the nmos drains down to the blocks' top strips, and on over the top
-    # of the cell to a landing under their pull-downs; SET runs above CLR
+    # of the cell to a landing on their bars; SET runs above CLR
     nmos_via_y = snap(u2.activ.y0 + via_long)
     set_low_x = snap(min(u2_set.cx, db_x - strip - m1_space - via_long))
     set_jog_y = snap_up(db_line_y + via_long + m2_space)
@@ -437,30 +448,32 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     landing(canvas, u2_clr.cx, b_clr.cy, vertical=False)
     set_top_y = snap_up(nmos_via_y + via_long + m2_space + m2_half)
     for column in (clr2, set1):
-        poly_contact(canvas, column.cx, bar_y, vertical=False)
-        canvas.rect("Metal1", landing_pad(column.cx, bar_y, vertical=False))
-        landing(canvas, column.cx, bar_y, vertical=False)
-    wires.m2((u2_clr.cx, b_clr.cy), (u2_clr.cx, nmos_via_y), (clr2.cx, nmos_via_y), (clr2.cx, bar_y))
+        poly_contact(canvas, column.cx, top_bar_y, vertical=False)
+    # the CLR via stays at the height of CLR's Metal2, so that SET passes above it
+    canvas.rect("Metal1", snap(clr2.cx - via_long), snap(nmos_via_y - via_short), snap(clr2.cx + via_long), top_bar_y + pad_half)
+    landing(canvas, clr2.cx, nmos_via_y, vertical=False)
+    canvas.rect("Metal1", landing_pad(set1.cx, top_bar_y, vertical=False))
+    landing(canvas, set1.cx, top_bar_y, vertical=False)
+    wires.m2((u2_clr.cx, b_clr.cy), (u2_clr.cx, nmos_via_y), (clr2.cx, nmos_via_y))
     wires.m2((set_low_x, a_set.cy), (set_low_x, set_jog_y), (u2_set.cx, set_jog_y), (u2_set.cx, set_top_y),
-             (set1.cx, set_top_y), (set1.cx, bar_y))
+             (set1.cx, set_top_y), (set1.cx, top_bar_y))
 
-    # the two L drains of the pull-downs joined under them, then L and L_N hop down to the latch on Metal2
-    link_y = snap(min(bar_y, pd_vss[1].y0 - m1_space - strip))
-    wires.m1((pd_l1.cx, pd_l1.y0 + strip), (pd_l1.cx, link_y), (pd_l2.cx, link_y), (pd_l2.cx, pd_l2.y0 + strip))
+    # the two L drains of the pull-downs joined across the fingers between them, then L and L_N hop
+    # straight down to the latch on Metal2
+    wires.m1((pd_l1.cx, link_y), (pd_l2.cx, link_y))
     hop_y = snap_up(pd.activ.y0 + rule("Cnt.c") + via_long)
-    jog_y = ROW_HEIGHT
     poly_contact(canvas, pd_ln.cx, ln_line_y, vertical=False)
-    canvas.rect("Metal1", landing_pad(pd_ln.cx, snap_up(max(ln_line_y - half_cut - cap, op_q.y1 + m1_space) + landing_m1.height / 2),
+    canvas.rect("Metal1", landing_pad(pd_ln.cx, snap(min(ln_line_y + half_cut, op_q.y0 - m1_space) - landing_m1.height / 2),
                                       vertical=False))
-    for region, target, target_y in ((pd_l1, l_x, snap((ln_l.cy + l_line_y) / 2)), (pd_ln, pd_ln.cx, ln_line_y)):
+    for region, target_y in ((pd_l1, ln_l.cy), (pd_ln, ln_line_y)):
         landing(canvas, region.cx, hop_y)
-        landing(canvas, target, target_y, vertical=target == l_x)
-        wires.m2((region.cx, hop_y), (region.cx, jog_y), (target, jog_y), (target, target_y))
+        landing(canvas, region.cx, target_y, vertical=False)
+        wires.m2((region.cx, hop_y), (region.cx, target_y))
 
     # Q and Q_N pins on the output nmos drains
-    canvas.pin("Metal1", "Q", landing_pad(on_q.cx, on_q.cy, vertical=False))
-    canvas.pin("Metal1", "Q_N", landing_pad(on_qn.cx, snap(min(on_qn.cy, tap_metal.y0 - m1_space - landing_m1.height / 2)),
-                                            vertical=False))
+    canvas.pin("Metal1", "Q", landing_pad(on_q.cx, snap(min(on_q.cy, tap_metal.y0 - m1_space - landing_m1.height / 2)),
+                                          vertical=False))
+    canvas.pin("Metal1", "Q_N", landing_pad(on_qn.cx, on_qn.cy, vertical=False))
 
     hv_right = max(pd.activ.x1, out_n.activ.x1)
     lv_activ_right = max(u1.activ.x1, reset_p.activ.x1)
