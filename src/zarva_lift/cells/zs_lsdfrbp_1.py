@@ -228,12 +228,17 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     op_qn, op_vddh, op_q = out_p.regions
     on_qn, on_vss, on_q = out_n.regions
 
-    # gate lines through all four, each as wide as the narrower gate where they meet
+    # gate lines through all four, Gat.a wide between the stacks and kept to the edges where the
+    # two lines face each other, away from the drain strips
     lines = []
     for index in range(2):
         gates = [latch_n.gate_boxes[index], keeper.gate_boxes[index], out_p.gate_boxes[index], out_n.gate_boxes[index]]
+        if index == 0:
+            low = min(gate.y1 for gate in gates) - rule("Gat.a")
+        else:
+            low = max(gate.y0 for gate in gates)
         for left, right in zip(gates, gates[1:]):
-            canvas.rect("GatPoly", left.x1 - 0.01, max(left.y0, right.y0), right.x0 + 0.01, min(left.y1, right.y1))
+            canvas.rect("GatPoly", left.x1 - 0.01, low, right.x0 + 0.01, low + rule("Gat.a"))
         lines.append(snap((max(gate.y0 for gate in gates) + min(gate.y1 for gate in gates)) / 2))
     l_line_y, ln_line_y = lines
 
