@@ -152,35 +152,35 @@ benches/cq_pair.sp clocks zs_lsdfrbp_1 and, beside it, the kit's sg13g2_dfrbp_1 
      - 110.68 (52.62 and 58.06)
      - 52.62
    * - CLK to Q rise at ss (ps)
-     - 738.1
+     - 709.9
      - 818.7
      - 315.6
    * - CLK to Q fall at ss (ps)
-     - 1057.3
+     - 999.4
      - 1113.2
      - 326.3
    * - CLK to Q rise at tt (ps)
-     - 414.9
+     - 403.4
      - 459.7
      - 212.1
    * - CLK to Q fall at tt (ps)
-     - 599.4
+     - 570.8
      - 668.3
      - 217.1
    * - energy per cycle, D toggling, ss (fJ)
-     - 265.5
+     - 253.1
      - 219.2
      -
    * - energy per cycle, D held, ss (fJ)
-     - 64.8
+     - 64.5
      - 17.3
      -
    * - energy per cycle, D toggling, tt (fJ)
-     - 316.4
+     - 302.6
      - 259.5
      -
    * - energy per cycle, D held, tt (fJ)
-     - 83.7
+     - 83.3
      - 21.4
      -
    * - failing CLK transition, ss and tt (ns)
@@ -188,11 +188,11 @@ benches/cq_pair.sp clocks zs_lsdfrbp_1 and, beside it, the kit's sg13g2_dfrbp_1 
      - not measured
      - not measured
 
-The delays and energies come from ``signoff sim signoff/zarva.toml cq_pair --corner ss`` and ``--corner tt`` on the extracted cells, and the row lsdfrbp_clk_to_q_margin of ``signoff run signoff/zarva.toml`` holds the ss margin of the worse edge, 55.9 ps (44.8 ps at tt). The failing transition is from ``signoff sim signoff/zarva.toml slow_clock --corner ss`` and ``--corner tt`` (the stretch row lsdfrbp_fail_slew), which printed 20 ns and lsdfrbp_never_failed = 1 at both corners. The area of zs_lsdfrbp_1 is signoff's figure zs_lsdfrbp_1.area_um2, and that of the kit cell its LEF size, 13.92 by 3.78 um.
+The delays and energies come from ``signoff sim signoff/zarva.toml cq_pair --corner ss`` and ``--corner tt`` on the extracted cells, and the row lsdfrbp_clk_to_q_margin of ``signoff run signoff/zarva.toml`` holds the ss margin of the worse edge, 108.8 ps (56.3 ps at tt). The failing transition is from ``signoff sim signoff/zarva.toml slow_clock --corner ss`` and ``--corner tt`` (the stretch row lsdfrbp_fail_slew), which printed 20 ns and lsdfrbp_never_failed = 1 at both corners. The area of zs_lsdfrbp_1 is signoff's figure zs_lsdfrbp_1.area_um2, and that of the kit cell its LEF size, 13.92 by 3.78 um.
 
-The merged cell is 5 % smaller than the pair and faster on both edges, but only by 56 ps at ss on the slower edge. The aim of a CLK to Q of at most 0.6 times the pair's is missed: the worse edge is 0.95 times the pair's at ss (the figure ratio of the bench) and 0.90 at tt. The pair spends 316 to 326 ps in the kit's flip-flop and the rest in zs_lsup_1's latch. zs_lsdfrbp_1 replaces the first part by its pulse generator, two gates from CLK to a pulse line, but keeps a latch of the same kind, whose slower node is pulled up by a 0.3 um hv pmos. Q falling waits for that node, L_N. ``python -m zarva_lift.char.flop --wiring`` runs the extracted cell at ss once as it is and once without the wiring capacitance of L and L_N (2.5 and 2.2 fF): the edges become 640 and 827 ps, so that wiring costs 98 ps on the rise and 230 ps on the fall. A layout that shortens L and L_N is the largest gain left (Cells, zs_lsdfrbp_1, Layout).
+The merged cell is 5 % smaller than the pair and faster on both edges, by 109 ps at ss on the rise and 114 ps on the fall. The aim of a CLK to Q of at most 0.6 times the pair's is missed: the worse edge is 0.90 times the pair's at ss (the figure ratio of the bench) and 0.88 at tt. The pair spends 316 to 326 ps in the kit's flip-flop and the rest in zs_lsup_1's latch. zs_lsdfrbp_1 replaces the first part by its pulse generator, two gates from CLK to a pulse line, but keeps a latch of the same kind, whose slower node is pulled up by a 0.3 um hv pmos. Q falling waits for that node, L_N. ``python -m zarva_lift.char.flop --wiring`` runs the extracted cell at ss once as it is and once without the wiring capacitance of L and L_N (1.8 and 1.6 fF): the edges become 642 and 829 ps, so that this wiring costs 68 ps on the rise and 170 ps on the fall. Before the latch was drawn under the pull-downs, L and L_N carried 2.5 and 2.2 fF and the cell took 738 and 1057 ps at ss. Most of what remains is the latch's own gate lines, which cross the edge of the VDDH NWell twice, and its drain strips (Cells, zs_lsdfrbp_1, Layout).
 
-The pulse generator fires at every clock edge, so zs_lsdfrbp_1 draws 48 fJ per cycle more than the pair at ss with D held, and about 21 % more with D toggling.
+The pulse generator fires at every clock edge, so zs_lsdfrbp_1 draws 47 fJ per cycle more than the pair at ss with D held, and about 15 % more with D toggling.
 
 .. figure:: slow_clock_zs_lsdfrbp_1_ss.svg
 
@@ -256,21 +256,21 @@ benches/lv_stress.sp takes every cell of the library through the four power mode
      - 1.038
      - isolo_lv_stress, met
    * - zs_lsdfrbp_1, ss
-     - 42.7
+     - 34.5
      - 1185
      - 1185
      - 1146
      - 1.097
      - lsdfrbp_lv_stress, met
    * - zs_lsdfrbp_1, tt
-     - 121
+     - 108
      - 1316
      - 1316
      - 1250
-     - 1.096
+     - 1.097
      - lsdfrbp_lv_stress, met
 
-The figures are from ``signoff sim signoff/zarva.toml lv_stress --corner ss`` and ``--corner tt``, the zs_lsdfrbp_1 rows from ``signoff run signoff/zarva.toml`` at the commit that added the cell. zs_hvisolo_1 has no lv device and prints no figure. In zs_lsdfrbp_1 the largest voltage is across the lower nmos of the pulse NAND (MN5), from gate to source, just after a falling CLK edge: the inner node N4 dips below VSS while C3 is already high, as the inner node of any nmos stack does on a fast edge. zs_lsdfrbp_1 keeps only 3 mV under the bound at ss, and its margin against the kit's own gates is discussed in Cells, zs_lsdfrbp_1, Sizing. The excess over 1.00 is the overshoot of lv-driven nodes on 100 ps edges, A_N in the shifters and the NOR's nodes in zs_isolo_1. The first layout of zs_isolo_1, without the capacitors on ISO and with MP3 next to X, gave 1.202 at ss and 1.189 at tt from the same bench (Cells, zs_isolo_1). The faults check plants the wiring of the plan's first zs_isolo_1, ISO_N straight on the lv gates of the NOR (tests/faults/isolo_iso_n_on_lv_gate.patch), and the row isolo_lv_stress catches it at 2.79 times VDD. tests/test_stress.py also runs the deck with a stand-in isolation cell wired that way and reads VDDH over VDD, 2.78 at ss.
+The figures are from ``signoff sim signoff/zarva.toml lv_stress --corner ss`` and ``--corner tt``, the zs_lsdfrbp_1 rows from the same commands at the commit that drew its latch under the pull-downs. zs_hvisolo_1 has no lv device and prints no figure. In zs_lsdfrbp_1 the largest voltage is across the lower nmos of the pulse NAND (MN5), from gate to source, just after a falling CLK edge: the inner node N4 dips below VSS while C3 is already high, as the inner node of any nmos stack does on a fast edge. zs_lsdfrbp_1 keeps only 3 mV under the bound at ss, and its margin against the kit's own gates is discussed in Cells, zs_lsdfrbp_1, Sizing. MP10, from P_N to DB, comes within 1 mV of the same figure, and its margin depends on the wiring of SET and CLR. With SET's Metal2 along the top of the cell moved 0.07 um further from CLR's (3.5 and 3.3 fF on SET and CLR instead of 3.8 and 3.6 fF), the ratio at ss rose to 1.122, at MN9 from P_N to VSS. The excess over 1.00 is the overshoot of lv-driven nodes on 100 ps edges, A_N in the shifters and the NOR's nodes in zs_isolo_1. The first layout of zs_isolo_1, without the capacitors on ISO and with MP3 next to X, gave 1.202 at ss and 1.189 at tt from the same bench (Cells, zs_isolo_1). The faults check plants the wiring of the plan's first zs_isolo_1, ISO_N straight on the lv gates of the NOR (tests/faults/isolo_iso_n_on_lv_gate.patch), and the row isolo_lv_stress catches it at 2.79 times VDD. tests/test_stress.py also runs the deck with a stand-in isolation cell wired that way and reads VDDH over VDD, 2.78 at ss.
 
 Power modes
 -----------
