@@ -1192,7 +1192,7 @@ The cell is 29 sites wide (13.92 by 7.56 um, 105.24 um2), against 110.68 um2 for
 
 The lower row holds the pulse generator at the left: the pulse NAND, the chain inverters with their 0.5 um gates and MC1, whose gate runs along y. The hv latch follows, with MN17 and MN18 in the left gap, MP17 to MP20 in a VDDH NWell that covers only the lower row (with its ntap1 above the pmos) and MN19 and MN20 in the right gap. Its two gate lines run along x through all four stacks, L below L_N, so that the L drains of MN17 and MP17 lie at the top of the row, under the pull-downs. Between the stacks the lines are Gat.a wide and keep to the edges where they face each other, away from the drain strips. The upper row holds the gating at the left. MP8 with MP9 and MP6 with MP10 are two 2.0 um pmos stacks with horizontal gates that start under the VDD rail, so that only their VDD contacts sit under it. MP7 and MP11 sit beside them over the lv ntap1, and the lv nmos run below the top rail. The three pull-downs share one Activ right of the gating and NW.d1 above the VDDH NWell (y = 4.62 to 6.62 um), VSS | RST | L | RST | VSS | CLR | L | CLR | VSS | SET | L_N | SET | VSS, each device in two 2.0 um fingers, so that L and L_N each have shared drain regions. The L and L_N drains have two contacts each, at their lower ends, and the VSS region between the two L drains is contacted only above the Metal1 that joins them. The rest of each drain is bare diffusion, whose resistance is negligible at the pull-down current, so that no Metal1 of L or L_N runs along the fingers. ThickGateOx covers the upper row right of the gating and the lower row right of MC1.
 
-P_N crosses from the NAND to the gating on Metal2 over the VDD rail. L and L_N cross it in one straight Metal2 hop each, 3.1 um apart. L drops 2.3 um from MN16's drain at x = 8.69 um onto the Metal1 that joins the L drains of MN17 and MP17, and L_N drops 2.8 um from MN14's drain at x = 12.01 um onto the L_N gate line between MP19 and MN19. RST reaches its pull-down from a bar under the Activ, CLR and SET from bars above it. SET, CLR, DR and RST stay in the upper row, SET and CLR on Metal2 along the top of the cell. The extracted wiring puts 1.8 fF on L and 1.6 fF on L_N, 0.38 fF of it between the two, and 3.8 and 3.6 fF on SET and CLR. SET and CLR must keep about that much wiring, because it holds the pulse lines and P_N within the lv-voltage bound while L and L_N switch (Results, Voltage across lv devices). The wiring of L and L_N makes Q fall 170 ps later at ss (``python -m zarva_lift.char.flop --wiring``, Results).
+P_N crosses from the NAND to the gating on Metal2 over the VDD rail. L and L_N cross it in one straight Metal2 hop each, 3.1 um apart. L drops 2.3 um from MN16's drain at x = 8.69 um onto the Metal1 that joins the L drains of MN17 and MP17, and L_N drops 2.8 um from MN14's drain at x = 12.01 um onto the L_N gate line between MP19 and MN19. RST reaches its pull-down from a bar under the Activ, CLR and SET from bars above it. SET, CLR, DR and RST stay in the upper row, SET and CLR on Metal2 along the top of the cell. The extracted wiring puts 1.8 fF on L and 1.6 fF on L_N, 0.38 fF of it between the two, and 3.8 and 3.6 fF on SET and CLR. The row lsdfrbp_lv_stress keeps only 3 mV of margin at ss, so a change to the wiring of SET, CLR or P_N must be checked against it (Results, Voltage across lv devices). The wiring of L and L_N makes Q fall 170 ps later at ss (``python -m zarva_lift.char.flop --wiring``, Results).
 
 The generator draws the lv NWell, its ntap1 and the lv pmos implant itself (Template with lv_drawn). The NWell keeps the kit's band height, y = 1.75 to 5.81 um, from 0.24 um left of the edge to x = 7.09 um. ThickGateOx starts at x = 7.05 um in the upper row. The abutment check places the cell beside the kit's cells in every flip.
 

@@ -270,7 +270,7 @@ benches/lv_stress.sp takes every cell of the library through the four power mode
      - 1.097
      - lsdfrbp_lv_stress, met
 
-The figures are from ``signoff sim signoff/zarva.toml lv_stress --corner ss`` and ``--corner tt``, the zs_lsdfrbp_1 rows from the same commands at the commit that drew its latch under the pull-downs. zs_hvisolo_1 has no lv device and prints no figure. In zs_lsdfrbp_1 the largest voltage is across the lower nmos of the pulse NAND (MN5), from gate to source, just after a falling CLK edge: the inner node N4 dips below VSS while C3 is already high, as the inner node of any nmos stack does on a fast edge. zs_lsdfrbp_1 keeps only 3 mV under the bound at ss, and its margin against the kit's own gates is discussed in Cells, zs_lsdfrbp_1, Sizing. MP10, from P_N to DB, comes within 1 mV of the same figure, and its margin depends on the wiring of SET and CLR. With SET's Metal2 along the top of the cell moved 0.07 um further from CLR's (3.5 and 3.3 fF on SET and CLR instead of 3.8 and 3.6 fF), the ratio at ss rose to 1.122, at MN9 from P_N to VSS. The excess over 1.00 is the overshoot of lv-driven nodes on 100 ps edges, A_N in the shifters and the NOR's nodes in zs_isolo_1. The first layout of zs_isolo_1, without the capacitors on ISO and with MP3 next to X, gave 1.202 at ss and 1.189 at tt from the same bench (Cells, zs_isolo_1). The faults check plants the wiring of the plan's first zs_isolo_1, ISO_N straight on the lv gates of the NOR (tests/faults/isolo_iso_n_on_lv_gate.patch), and the row isolo_lv_stress catches it at 2.79 times VDD. tests/test_stress.py also runs the deck with a stand-in isolation cell wired that way and reads VDDH over VDD, 2.78 at ss.
+The figures are from ``signoff sim signoff/zarva.toml lv_stress --corner ss`` and ``--corner tt``, the zs_lsdfrbp_1 rows from the same commands at the commit that drew its latch under the pull-downs. zs_hvisolo_1 has no lv device and prints no figure. In zs_lsdfrbp_1 the largest voltage at ss is across MN3, between its gate C2 and C3 after a falling CLK edge, as the long-gate chain inverters drive those nodes a little past the rails. At tt it is across MN5, between C3 and N4, the inner node of the pulse NAND's nmos stack, which dips below VSS after the same edge. zs_lsdfrbp_1 keeps only 3 mV under the bound at ss, and its margin against the kit's own gates is discussed in Cells, zs_lsdfrbp_1, Sizing. A trial layout with about 0.3 fF less wiring on each of SET and CLR exceeded the bound at ss. That trial is not part of the project, but it shows that this row must be run again after any change to the wiring of the pulse lines. The excess over 1.00 is the overshoot of lv-driven nodes on 100 ps edges, A_N in the shifters and the NOR's nodes in zs_isolo_1. The first layout of zs_isolo_1, without the capacitors on ISO and with MP3 next to X, gave 1.202 at ss and 1.189 at tt from the same bench (Cells, zs_isolo_1). The faults check plants the wiring of the plan's first zs_isolo_1, ISO_N straight on the lv gates of the NOR (tests/faults/isolo_iso_n_on_lv_gate.patch), and the row isolo_lv_stress catches it at 2.79 times VDD. tests/test_stress.py also runs the deck with a stand-in isolation cell wired that way and reads VDDH over VDD, 2.78 at ss.
 
 Power modes
 -----------
