@@ -1307,6 +1307,6 @@ The first schematic gated the pulse with two NOR gates, whose pmos stacks leave 
 
 The pull-downs are 4.0 um in two fingers against 0.3 um latch pmos. The reset pull-down MN16 has the width of MN15, because the reset is a static fight against MP17 and a 3.0 um MN16 loses it at the skew case once the latch pmos are 1.5 times wider. With 0.45 um latch pmos every write and the reset still hold at skew and skew_sf (the table above), so the latch pmos keep the 1.5 times margin of the shifters. The outputs are one finger. Two fingers make Q rise 47 ps faster at ss, but load L and L_N, so the slower edge (Q falling, which waits for L_N to rise through MP18) gets 72 ps slower.
 
-With the drawn sizes the flip-flop still captures both levels and resets at the skew case down to VDD = 0.996 V, where the pull-downs no longer win against the latch pmos, whatever the pulse width. The hold time, the least delay from CLK at half of VDD to a falling D at which the rising D is still captured, is 902 ps at ss and 586 ps at tt. It is set by the pulse and is long for a flip-flop of this speed. Both figures are from the same command, which finds them by bisection in 8 steps, and ``python -m zarva_lift.char.flop --limits`` gives 0.997 V, 902 ps and 586 ps on the extracted cell. A path into D must be at least that slow, so cfgreg's hold fixing must cover it.
+With the drawn sizes the flip-flop still captures both levels and resets at the skew case down to VDD = 0.996 V, where the pull-downs no longer win against the latch pmos, whatever the pulse width. The hold time, the least delay from CLK at half of VDD to a falling D at which the rising D is still captured, is 902 ps at ss and 586 ps at tt. It is set by the pulse and is long for a flip-flop of this speed. Both figures are from the same command, which finds them by bisection in 8 steps, and ``python -m zarva_lift.char.flop --limits`` gives 0.992 V, 926 ps and 598 ps on the extracted cell. A path into D must be at least that slow, so cfgreg's hold fixing must cover it.
 
 Q falling is the slower edge on every corner. It waits for CLR to pull L down, for MP18 to pull L_N up and then for the output inverter. Wider latch pmos would pull L_N up sooner but also fight MN15 longer, and with 0.45 um the fall is 20 ps slower at ss, not faster.

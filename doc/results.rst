@@ -333,8 +333,8 @@ Every figure below is from ``signoff sim signoff/zarva.toml BENCH --corner ss`` 
    * - swing, VDDH minus Q high and Q low, zs_lsdfrbp_1 (mV)
      - lsdfrbp_swing_high, lsdfrbp_swing_low
      - -10 to 10
-     - 0, 0.00005
-     - 0, -0.000004
+     - 0, 0.00007
+     - 0, -0.0000009
    * - swing, Q at the end of a 6 ns reset from Q high, with a CLK edge and D high during it (mV)
      - lsdfrbp_reset_low
      - -10 to 10
@@ -356,7 +356,7 @@ Every figure below is from ``signoff sim signoff/zarva.toml BENCH --corner ss`` 
      - 0.102
      - 0.0013
 
-The swing rows with the suffix _skew run at ss with VDDH 3.6 V and -40 C (``signoff sim signoff/zarva.toml swing --corner ss --at temp=-40,vddh=3.6``), where all three cells give 0 mV high gap and under 0.00001 mV low level, and the reset row lsdfrbp_reset_low_skew reads 0.00000001 mV. The zs_lsdfrbp_1 rows were made by ``signoff run signoff/zarva.toml`` at the commit that added the cell.
+The swing rows with the suffix _skew run at ss with VDDH 3.6 V and -40 C (``signoff sim signoff/zarva.toml swing --corner ss --at temp=-40,vddh=3.6``), where all three cells give 0 mV high gap and under 0.00001 mV low level, and the reset row lsdfrbp_reset_low_skew reads 0.000000003 mV. The zs_lsdfrbp_1 rows were made by ``signoff run signoff/zarva.toml`` at the commit that drew its latch under the pull-downs.
 
 benches/retention.sp first stores a 1 in one copy of zs_lsdfrbp_1 and a 0 in another, then takes VDD, CLK, D and RESET_B to 0 V together in 1 us, holds them there for 1 ms and brings VDD and RESET_B back in 1 us. Each copy has a VDDH source of its own, whose current is averaged over the middle 0.8 ms of the off period. The transient steps are at most 100 ns, so that each VDD ramp has ten points: with steps of up to 1 us the solver flipped the stored 1 during the ramp back up in a layout of the cell drawn before the present one, while 10 ns, 30 ns and 100 ns steps kept it.
 
