@@ -196,7 +196,7 @@ The pulse generator fires at every clock edge, so zs_lsdfrbp_1 draws 47 fJ per c
 
 .. figure:: slow_clock_zs_lsdfrbp_1_ss.svg
 
-   Q over VDDH of the two copies in benches of the slow-clock experiment at ss, after the rising edge and after the falling edge of the same CLK transition, for the transitions that the bench ran. The file is written by ``python3 -m zarva_lift.slow_clock``, the command of the slow_clock bench, into build/slow_clock/, and this copy was taken from the run of ``signoff run signoff/zarva.toml`` at the commit that added the cell.
+   Q over VDDH of the two copies in benches of the slow-clock experiment at ss, after the rising edge and after the falling edge of the same CLK transition, for the transitions that the bench ran. The file is written by ``python3 -m zarva_lift.slow_clock``, the command of the slow_clock bench, into build/slow_clock/, and this copy was taken from the run of ``signoff run signoff/zarva.toml`` at the commit that drew the latch under the pull-downs.
 
 Voltage across lv devices
 -------------------------
