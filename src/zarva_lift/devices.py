@@ -159,19 +159,6 @@ def landing_pad(x, y, vertical=True):
     return Box(x0, y0, x0 + width, y0 + height)
 
 
-def long_gate_nmos(canvas, origin, width, length):
-    """Single hv nmos with a horizontal gate of its own length: drain below, source above."""
-    x, y = origin
-    end = end_region()
-    activ = canvas.rect("Activ", x, y, x + width, y + 2 * end + length)
-    gate = canvas.rect("GatPoly", x - rule("Gat.c"), y + end, x + width + rule("Gat.c"), y + end + length)
-    regions = []
-    for centre in (y + rule("Cnt.c") + rule("Cnt.a") / 2, activ.y1 - rule("Cnt.c") - rule("Cnt.a") / 2):
-        cuts = contact_row(canvas, centre, x, x + width, True)
-        regions.append(canvas.rect("Metal1", cuts[0].x0 - rule("M1.c1"), cuts[0].y0, cuts[-1].x1 + rule("M1.c1"), cuts[0].y1))
-    return regions[0], regions[1], gate
-
-
 def single_gate(canvas, x, y, width, length):
     """One device with a vertical gate, its contacts' Metal1 capped along x only."""
     end = end_region()

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from ..devices import Stack, contact_row, end_region, gate_length, landing, landing_pad, long_gate_nmos, poly_contact, single_gate
+from ..devices import Stack, contact_row, end_region, gate_length, landing, landing_pad, poly_contact, single_gate
 from ..geometry import Box, Canvas, check_spacing, snap, snap_up
 from ..rules import rule
 from ..template import (BAND, BAND_OVERHANG, HEIGHT, PSD_BANDS, PSD_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH,
@@ -207,10 +207,10 @@ def draw(sizes=None, name="zs_isolo_1"):
     canvas.rect("Metal1", strip_x - strip, feed.y0, strip_x + strip, iso_metal.y0)
     canvas.rect("Metal1", strip_x - strip, feed.y0, feed.x1, feed.y1)
 
-    vss_low, vss_high, vss_gate = long_gate_nmos(canvas, (snap(cap_x + pad_half + rule("Gat.c")), hv_activ_bottom()),
-                                                 sizes.cap_vss_w, sizes.cap_vss_l)
-    vss_activ = Box(vss_gate.x0 + rule("Gat.c"), hv_activ_bottom(), vss_gate.x1 - rule("Gat.c"),
-                    snap(hv_activ_bottom() + 2 * end + sizes.cap_vss_l))
+    capacitor = Stack("hv_nmos", (snap(cap_x + pad_half + rule("Gat.c")), hv_activ_bottom()), sizes.cap_vss_w, ["ISO"],
+                      horizontal=True, gate=sizes.cap_vss_l).place(canvas)
+    vss_low, vss_high = capacitor.regions
+    vss_gate, vss_activ = capacitor.gate_boxes[0], capacitor.activ
     vdd_bottom = snap_up(vss_activ.y1 + rule("Gat.d") + rule("Gat.c"))
     vdd_left = snap_up(cap_x + pad_half + rule("Gat.d"))
     vdd_activ, vdd_iso_left, vdd_gate, vdd_iso_right = single_gate(canvas, vdd_left, vdd_bottom, sizes.cap_vdd_w, sizes.cap_vdd_l)

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from ..devices import Stack, contact, contact_row, landing, long_gate_nmos, poly_contact
+from ..devices import Stack, contact, contact_row, landing, poly_contact
 from ..geometry import Box, Canvas, check_spacing, snap, snap_up
 from ..rules import rule
 from ..template import (BAND, BAND_OVERHANG, HEIGHT, NEIGHBOUR_OVERHANG, PSD_BANDS, PSD_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH,
@@ -178,7 +178,8 @@ def core(canvas, sizes, output=True):
     rise = stack_bottom - band_strip.y1
     clear = math.sqrt(max(0.0, rule("NW.d1") ** 2 - rise ** 2))
     origin = (snap_up(max(NEIGHBOUR_OVERHANG + rule("NW.d1"), band_strip.x1 + clear)), stack_bottom)
-    kn_na, kn_vss, kn_gate = long_gate_nmos(canvas, origin, sizes.keeper_n, sizes.keeper_n_length)
+    half_latch = Stack("hv_nmos", origin, sizes.keeper_n, ["NB"], horizontal=True, gate=sizes.keeper_n_length).place(canvas)
+    (kn_na, kn_vss), kn_gate = half_latch.regions, half_latch.gate_boxes[0]
     if kn_gate.x1 + rule("NW.d1") > nwell_left + 1e-9:
         raise ValueError("half-latch nmos too close to the VDDH NWell")
     if lv["notch"][1] > origin[1] - rule("TGO.a") + 1e-9:

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from ..devices import Stack, contact, end_region, gate_length, landing, long_gate_nmos, poly_contact, shared_region, single_gate
+from ..devices import Stack, contact, end_region, gate_length, landing, poly_contact, shared_region, single_gate
 from ..geometry import Box, Canvas, check_spacing, snap, snap_up
 from ..rules import rule
 from ..template import HEIGHT, NEIGHBOUR_OVERHANG, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, Template, nwell_margin, sites_for
@@ -89,8 +89,9 @@ def draw(sizes=None, name="zs_lsupen_1"):
     kn_bottom = snap(gate_nb.y0 - end)
     rise = kn_bottom - band_strip.y1
     clear = math.sqrt(max(0.0, rule("NW.d1") ** 2 - rise ** 2))
-    kn_na, kn_vss, kn_gate = long_gate_nmos(canvas, (snap_up(max(NEIGHBOUR_OVERHANG + rule("NW.d1"), band_strip.x1 + clear)), kn_bottom),
-                                            sizes.keeper_n, sizes.keeper_n_length)
+    half_latch = Stack("hv_nmos", (snap_up(max(NEIGHBOUR_OVERHANG + rule("NW.d1"), band_strip.x1 + clear)), kn_bottom),
+                       sizes.keeper_n, ["NB"], horizontal=True, gate=sizes.keeper_n_length).place(canvas)
+    (kn_na, kn_vss), kn_gate = half_latch.regions, half_latch.gate_boxes[0]
     if kn_gate.x1 + rule("NW.d1") > nwell_left + 1e-9:
         raise ValueError("half-latch nmos too close to the VDDH NWell")
     canvas.rect("GatPoly", kn_gate.x1 - 0.01, gate_nb.y0, gate_nb.x0 + 0.01, gate_nb.y1)
