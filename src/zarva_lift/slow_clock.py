@@ -3,10 +3,10 @@ import dataclasses
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+from .char.sizing import ngspice
 
 LOW_NS = 0.05
 HIGH_NS = 20.0
@@ -120,19 +120,6 @@ def judge(transition, values, vddh):
     return Run(transition, values, captured, kept)
 
 
-def ngspice(text, folder, kit):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "deck.log").write_text(output)
-    if result.returncode != 0:
-        raise SlowClockError(f"ngspice failed in {folder}")
-    return output
-
-
 def search(check, low=LOW_NS, high=HIGH_NS, steps=STEPS):
     """Log-scale bisection of the failing transition, after one run at each end of the range."""
     runs = [check(high)]
@@ -240,12 +227,14 @@ def main(argv=None, environ=None):
         except ValueError:
             raise SlowClockError(f"SIGNOFF_VDDH is {environ['SIGNOFF_VDDH']!r}, not a voltage") from None
         folder = Path(environ["SIGNOFF_DIR"])
-        kit = Path(environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
         corner = environ["SIGNOFF_CORNER"]
 
         def check(transition):
             text = deck(args.cell, transition, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"])
-            output = ngspice(text, folder / f"clock_{transition:.6g}ns", kit)
+            try:
+                output = ngspice(text, folder / f"clock_{transition:.6g}ns")
+            except RuntimeError as error:
+                raise SlowClockError(str(error)) from None
             return judge(transition, read_figures(output), vddh)
 
         result = search(check)

@@ -3,12 +3,11 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .sizing import CORNERS, JOBS, KIT, MeasureError, figures, header, ngspice
+from .sizing import CORNERS, JOBS, KIT, STEPS, MeasureError, figures, header, ngspice, number
 
 ROOT = Path(__file__).resolve().parents[3]
 SCHEMATIC = ROOT / "cells" / "zs_lsdfrbp_1.cdl"
 STUDY_CORNERS = ("tt", "ss", "skew", "skew_sf")
-STEPS = 8
 VDD_RANGE = (0.6, 1.08)
 HOLD_RANGE_NS = (0.0, 3.0)
 
@@ -150,20 +149,25 @@ def transient(cell, corner, vdd=None):
     return result
 
 
-def lowest_vdd(cell, corner):
-    """Lowest VDD at which the flip-flop captures both levels and resets, 8 bisection steps."""
-    low, high = VDD_RANGE
-    if not transient(cell, corner, high)["works"]:
+def least_passing(passes, low, high):
+    """Least value in [low, high] that passes, by bisection in 8 steps, when passing holds from some value up;
+    None if even high fails."""
+    if not passes(high):
         return None
-    if transient(cell, corner, low)["works"]:
+    if passes(low):
         return low
     for _ in range(STEPS):
         middle = (low + high) / 2
-        if transient(cell, corner, middle)["works"]:
+        if passes(middle):
             high = middle
         else:
             low = middle
     return high
+
+
+def lowest_vdd(cell, corner):
+    """Lowest VDD at which the flip-flop captures both levels and resets."""
+    return least_passing(lambda vdd: transient(cell, corner, vdd)["works"], *VDD_RANGE)
 
 
 def keeps_old_value(cell, corner, hold_ns):
@@ -176,19 +180,8 @@ def keeps_old_value(cell, corner, hold_ns):
 
 
 def hold_time(cell, corner):
-    """Least delay from CLK to a falling D at which the rising D is still captured, 8 bisection steps."""
-    low, high = HOLD_RANGE_NS
-    if not keeps_old_value(cell, corner, high):
-        return None
-    if keeps_old_value(cell, corner, low):
-        return low
-    for _ in range(STEPS):
-        middle = (low + high) / 2
-        if keeps_old_value(cell, corner, middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    """Least delay from CLK to a falling D at which the rising D is still captured."""
+    return least_passing(lambda hold: keeps_old_value(cell, corner, hold), *HOLD_RANGE_NS)
 
 
 CHAIN = [f"M{kind}{index}" for kind in "PN" for index in (1, 2, 3)]
@@ -254,18 +247,21 @@ STUDY = {
 }
 
 
-def number(value, digits=0):
-    return "fail" if value is None else f"{value:.{digits}f}"
+def print_limits(cell, prefix=""):
+    """Lowest VDD that writes at the skew case, and the hold time at ss and tt."""
+    with ThreadPoolExecutor(JOBS) as pool:
+        lowest = pool.submit(lowest_vdd, cell, "skew")
+        holds = {corner: pool.submit(hold_time, cell, corner) for corner in ("ss", "tt")}
+        lowest, holds = lowest.result(), {corner: job.result() for corner, job in holds.items()}
+    print(f"{prefix}lowest VDD that writes at skew (ss, VDDH 3.6 V, -40 C): {number(lowest, 3)} V")
+    for corner, value in holds.items():
+        print(f"{prefix}hold time at {corner}: {number(value and value * 1e3)} ps")
 
 
 def study():
     runs = [(name, corner) for name in STUDY for corner in STUDY_CORNERS]
-    drawn = subckt()
     with ThreadPoolExecutor(JOBS) as pool:
         results = list(pool.map(lambda run: transient(subckt(STUDY[run[0]]), run[1]), runs))
-        lowest = pool.submit(lowest_vdd, drawn, "skew")
-        holds = {corner: pool.submit(hold_time, drawn, corner) for corner in ("ss", "tt")}
-        lowest, holds = lowest.result(), {corner: job.result() for corner, job in holds.items()}
 
     print("design                   corner   rise_ps fall_ps pulse_ps write_ps margin works")
     for (name, corner), result in zip(runs, results):
@@ -273,9 +269,7 @@ def study():
               f"{number(result['pulse_ps']):>8} {number(result['write_ps']):>8} {number(result['margin'], 2):>6} "
               f"{result['works']}")
     print()
-    print(f"lowest VDD that writes at skew (ss, VDDH 3.6 V, -40 C): {number(lowest, 3)} V")
-    for corner, value in holds.items():
-        print(f"hold time at {corner}: {number(value and value * 1e3)} ps")
+    print_limits(subckt())
 
 
 EXTRACTED = ROOT / "build" / "extracted" / "zs_lsdfrbp_1.spice"
@@ -303,15 +297,8 @@ def extracted(path=EXTRACTED):
 
 
 def limits(path=EXTRACTED):
-    """Lowest VDD that writes at the skew case, and the hold time at ss and tt, of the extracted cell."""
-    cell = extracted(path)
-    with ThreadPoolExecutor(JOBS) as pool:
-        lowest = pool.submit(lowest_vdd, cell, "skew")
-        holds = {corner: pool.submit(hold_time, cell, corner) for corner in ("ss", "tt")}
-        lowest, holds = lowest.result(), {corner: job.result() for corner, job in holds.items()}
-    print(f"extracted, lowest VDD that writes at skew (ss, VDDH 3.6 V, -40 C): {number(lowest, 3)} V")
-    for corner, value in holds.items():
-        print(f"extracted, hold time at {corner}: {number(value and value * 1e3)} ps")
+    """print_limits of the extracted cell."""
+    print_limits(extracted(path), "extracted, ")
 
 
 def wiring(path=EXTRACTED):

@@ -184,9 +184,15 @@ def header(corner):
     )
 
 
-def ngspice(deck):
-    SCRATCH.mkdir(parents=True, exist_ok=True)
-    folder = Path(tempfile.mkdtemp(prefix="run_", dir=SCRATCH))
+def ngspice(deck, folder=None):
+    """Output of one single-threaded run in a folder of its own: a given one, which is kept, or a scratch
+    one, which is removed after a run that succeeds."""
+    scratch = folder is None
+    if scratch:
+        SCRATCH.mkdir(parents=True, exist_ok=True)
+        folder = Path(tempfile.mkdtemp(prefix="run_", dir=SCRATCH))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     (folder / "deck.cir").write_text(deck)
     environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK=KIT.name, OMP_NUM_THREADS="1")
@@ -196,7 +202,8 @@ def ngspice(deck):
     (folder / "deck.log").write_text(output)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed in {folder}")
-    shutil.rmtree(folder)
+    if scratch:
+        shutil.rmtree(folder)
     return output
 
 
