@@ -9,11 +9,15 @@ VSS VSS 0 0
 * logic states with 100 ps edges, scaled below by the supply of each input's level
 * A is low through the first VDDH drop and high through the second
 VA_STATE a_state 0 PWL(0 0 1.03m 0 1.0300001m 1 1.05m 1 1.0500001m 0 1.06m 0 1.0600001m 1
-+ 1.08m 1 1.0800001m 0 1.11m 0 1.1100001m 1 2.15m 1 2.1500001m 0 2.41m 0 2.4100001m 1)
++ 1.08m 1 1.0800001m 0 1.094m 0 1.0940001m 1 1.097m 1 1.0970001m 0
++ 1.11m 0 1.1100001m 1 2.15m 1 2.1500001m 0 2.41m 0 2.4100001m 1)
 VEN_STATE en_state 0 PWL(0 0 1.04m 0 1.0400001m 1 1.07m 1 1.0700001m 0)
 * the flip-flop is reset until 1.02 ms, then CLK captures A at 1.035, 1.055, 1.065, 1.09 and 1.115 ms,
 * so that Q is 1, 0, 1, 0 and 1, and it keeps 1 through the core-off mode
-VRB_STATE rb_state 0 PWL(0 0 1.02m 0 1.0200001m 1)
+* between the last two captures RESET_B is asserted and released with D low, then with D high,
+* and D rises and falls while it is low
+VRB_STATE rb_state 0 PWL(0 0 1.02m 0 1.0200001m 1 1.093m 1 1.0930001m 0 1.095m 0 1.0950001m 1
++ 1.096m 1 1.0960001m 0 1.098m 0 1.0980001m 1)
 VCLK_STATE clk_state 0 PWL(0 0 1.035m 0 1.0350001m 1 1.0375m 1 1.0375001m 0 1.055m 0 1.0550001m 1
 + 1.0575m 1 1.0575001m 0 1.065m 0 1.0650001m 1 1.0675m 1 1.0675001m 0 1.09m 0 1.0900001m 1
 + 1.0925m 1 1.0925001m 0 1.115m 0 1.1150001m 1 1.1175m 1 1.1175001m 0)
