@@ -16,10 +16,10 @@ MP5 P_N C3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MN4 P_N CLK N4 VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 MN5 N4 C3 VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 * data NAND and inverter: DB is D inverted and DR is D, except that DB is high and DR low while RESET_B is low
+* MN6 returns to RST rather than through a series nmos, so the NAND has no stack node to float
 MP6 DB D VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1
 MP7 DB RESET_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-MN6 DB D N6 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MN7 N6 RESET_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MN6 DB D RST VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MP8 DR DB VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1
 MN8 DR DB VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 * pulse lines: during the pulse MP9 passes DR onto SET and MP10 passes DB onto CLR, and between pulses both are held low
@@ -31,6 +31,7 @@ MN11 CLR P_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MN12 CLR DR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * reset inverter on VDD: RST is low while VDD is off, so the reset is released then
 MP11 RST RESET_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+MN7 RST RESET_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MN13 RST RESET_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * hv pull-downs of the capturing latch
 MN14 L_N SET VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1

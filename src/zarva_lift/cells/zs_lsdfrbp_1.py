@@ -170,12 +170,11 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     # upper row nmos, their tops pSD.j under the VSS pSD strip, each stack as wide as its narrowest
     # device with the Activ of the wider ones widened below, Gat.d clear of the next column
     n_top = snap(PSD_BANDS[3][0] - rule("pSD.j"))
-    # MN6, MN7, MN13 over MP7 and MP11 and the D column: DB | D | N6 | RB | VSS | RB | RST
-    u1 = Stack("lv_nmos", (snap(reset_x - shared - lv), snap(n_top - sizes.reset_n)), sizes.reset_n, ["D", "RB", "RB"],
-               bare=(1,)).place(canvas)
+    # MN6, MN7, MN13 over MP7 and MP11 and the D column: DB | D | RST | RB | VSS | RB | RST
+    u1 = Stack("lv_nmos", (snap(reset_x - shared - lv), snap(n_top - sizes.reset_n)), sizes.reset_n, ["D", "RB", "RB"]).place(canvas)
     canvas.rect("Activ", u1.activ.x0, snap(n_top - sizes.data_n), snap(u1.gate_boxes[2].x0 - poly_clear), u1.activ.y0 + 0.01)
     join_columns(canvas, reset_p.gate_boxes, u1.gate_boxes[1:])
-    u1_db, _, u1_vss, u1_rst = u1.regions
+    u1_db, u1_rst_left, u1_vss, u1_rst = u1.regions
     d_column = u1.gate_boxes[0]
 
     # MN10, MN9, MN11, MN12, MN8 over the blocks: VSS | DB | SET | P_N | VSS | P_N | CLR | DR | VSS | DB | DR
@@ -379,13 +378,15 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     landing(canvas, pn_top.cx, nand_hop_y)
     wires.m2((pn_top.cx, nand_hop_y), (hop_x, nand_hop_y), (hop_x, pn_line_y))
 
-    # DB: riser to the DB line, which joins both DB columns, then up past the D pad to the DR line's
-    # height and across to the drains of MN6 and MP7
+    # DB: riser to the DB line, which joins both DB columns, then up past the D column's pad and
+    # across to the drains of MN6 and MP7, low enough to leave room for RST above it
+    d_col_y = snap_up(max(reset_p.activ.y1 + gate_clear, b_pn_gate.y1 + poly_space + pad_half))
+    db_high_y = snap_up(d_col_y + half_cut + cap + m1_space + strip)
     db_link_x = snap_up(u2_dr.x1 + m1_space + strip)
     wires.m1((db_x, pad_y), (db_x, db_line_y))
-    wires.m1((db1_col.cx, db_line_y), (db_link_x, db_line_y), (db_link_x, dr_line_y), (r_db.cx, dr_line_y),
+    wires.m1((db1_col.cx, db_line_y), (db_link_x, db_line_y), (db_link_x, db_high_y), (r_db.cx, db_high_y),
              (r_db.cx, r_db.y1 - strip))
-    wires.m1((u1_db.cx, dr_line_y), (u1_db.cx, u1_db.y0 + strip))
+    wires.m1((u1_db.cx, db_high_y), (u1_db.cx, u1_db.y0 + strip))
     for column in (db1_col, db2_col):
         canvas.rect("GatPoly", column.x0, db_line_y - pad_half, column.x1, column.y0 + 0.01)
         poly_contact(canvas, column.cx, db_line_y, vertical=False)
@@ -402,7 +403,6 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     wires.m2((dr_west, a_dr.cy), (dr_west, dr_line_y))
 
     # D: riser from B's D pad to the D column's pad, which keeps clear of MP7's Activ and drain
-    d_col_y = snap_up(max(reset_p.activ.y1 + gate_clear, b_pn_gate.y1 + poly_space + pad_half))
     d_col_x = snap(min(d_column.cx, r_db.x0 - m1_space - strip))
     canvas.rect("GatPoly", d_col_x - pad_half, d_col_y - pad_half, d_column.x1, d_col_y + pad_half)
     canvas.rect("GatPoly", d_column.x0, d_col_y, d_column.x1, d_column.y0 + 0.01)
@@ -435,11 +435,14 @@ def draw(sizes=None, name="zs_lsdfrbp_1"):
     for region in pd_vss:
         canvas.rect("Metal1", region.x0, region.y0, region.x1, HEIGHT + 0.01)
 
-    # RST: MP11's drain to MN13's, and across to a pad left of the pull-downs
+    # RST: MP11's drain to MN13's, and across to a pad left of the pull-downs; MN6's source joins
+    # it under the VSS contacts
     rst_pad_x = snap(pd.activ.x0 - gate_clear)
     canvas.rect("GatPoly", snap(rst_pad_x - pad_half), bar_y - pad_half, rst1.x1, bar_y + pad_half)
     poly_contact(canvas, rst_pad_x, bar_y, vertical=False)
     wires.m1((r_rst.cx, u1_rst.y1 - strip), (r_rst.cx, bar_y), (rst_pad_x, bar_y))
+    rst_link_y = snap(u1_vss.y0 - m1_space - strip)
+    wires.m1((u1_rst_left.cx, u1_rst_left.y0 + strip), (u1_rst_left.cx, rst_link_y), (r_rst.cx, rst_link_y))
 
     # CLR and SET: Metal2 from the nmos drains down to the blocks' top strips, and on over the top
     # of the cell to a landing on their bars; SET runs above CLR

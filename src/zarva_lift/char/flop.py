@@ -74,7 +74,7 @@ tran 1p 40n 0 5p
 {measures}
 .endc
 """
-LV_NETS = ("C1", "C2", "C3", "P_N", "N4", "DB", "N6", "DR", "S1", "R1", "SET", "CLR", "RST")
+LV_NETS = ("C1", "C2", "C3", "P_N", "N4", "DB", "DR", "S1", "R1", "SET", "CLR", "RST")
 
 # the kit's NOR with A (next to VDD) switching while B holds its inner node off
 KIT_NOR = """\
