@@ -976,9 +976,9 @@ zs_lsdfrbp_1 is a rising-edge D flip-flop with an active-low asynchronous reset 
 
 The cell is split as a pulsed flip-flop is: a pulse generator on VDD and a capturing latch on VDDH (Theory of Clocked Storage Elements, section 2.2, Fig. 2.9, Fig. 2.11a and Fig. 2.17). CLK passes through three long-gate inverters (MP1 to MN3) into a NAND with CLK itself (MP4, MP5, MN4, MN5), so that P_N is low for about three inverter delays after each rising edge of CLK. During that pulse MP9 passes DR, a buffered copy of D, onto the pulse line SET, and MP10 passes DB, the inverse of D, onto the pulse line CLR. Between pulses MN9 and MN11 hold both lines low. SET drives the hv pull-down MN14 on L_N and CLR drives MN15 on L. L and L_N are the nodes of two cross-coupled hv inverters on VDDH (MP17, MN17, MP18, MN18), so both nodes are driven while the pulse lines are idle. Q is an hv inverter of L_N and Q_N one of L (MP19, MN19, MP20, MN20).
 
-DB comes from a NAND of D and RESET_B (MP6, MP7, MN6, MN7) and DR from an inverter of DB (MP8, MN8). Their pull-ups carry the current that charges a pulse line, so they are as wide as the pass pmos. While RESET_B is low, DB is high and DR low, so no SET pulse can fight the reset. RESET_B also drives an lv inverter on VDD (MP11, MN13) whose output RST drives a third hv pull-down, MN16, on L. While VDD is at 0 V, RST, SET and CLR are all at 0 V and the latch keeps its state on VDDH alone, with D, CLK and RESET_B at 0 V. The reset is therefore released, not asserted, while the core is off.
+RESET_B drives an lv inverter on VDD (MP11, with MN7 and MN13 in parallel) whose output RST drives a third hv pull-down, MN16, on L. DB comes from a NAND of D and RESET_B (MP6, MP7, MN6) and DR from an inverter of DB (MP8, MN8). The NAND's nmos MN6 returns to RST, which is low while RESET_B is high. While RESET_B is low, MP7 holds DB high, RST is at VDD and MN6 carries no current, and DR is low, so no SET pulse can fight the reset. The pull-ups of DB and DR carry the current that charges a pulse line, so they are as wide as the pass pmos. While VDD is at 0 V, RST, SET and CLR are all at 0 V and the latch keeps its state on VDDH alone, with D, CLK and RESET_B at 0 V. The reset is therefore released, not asserted, while the core is off.
 
-No lv device is connected to a VDDH-level net, because SET, CLR and RST reach only hv gates. Each fast CLK edge couples charge into C1 through the long gates of MP1 and MN1, and the gate capacitor MC1 on C1 takes most of it (Sizing). The pulse lines are driven through the pass pmos from DR and DB rather than through a series pmos stack, so that no inner node of the gating floats between two off devices.
+No lv device is connected to a VDDH-level net, because SET, CLR and RST reach only hv gates. Each fast CLK edge couples charge into C1 through the long gates of MP1 and MN1, and the gate capacitor MC1 on C1 takes most of it (Sizing). The pulse lines are driven through the pass pmos from DR and DB rather than through a series pmos stack, and MN6 returns to RST rather than to VSS through a series nmos, so that no inner node of the gating floats between two off devices.
 
 Ports
 ~~~~~
@@ -1088,9 +1088,9 @@ Every device has m=1. W is the total width of all fingers, and only MN14, MN15 a
      - 0.5
      - 0.13
      - data NAND
-   * - MN6, MN7
+   * - MN6
      - sg13_lv_nmos
-     - DB, D, N6; N6, RESET_B, VSS
+     - DB, D, RST
      - 0.5
      - 0.13
      - data NAND
@@ -1136,10 +1136,10 @@ Every device has m=1. W is the total width of all fingers, and only MN14, MN15 a
      - 0.5
      - 0.13
      - reset inverter
-   * - MN13
+   * - MN7, MN13
      - sg13_lv_nmos
      - RST, RESET_B, VSS
-     - 0.3
+     - 0.5, 0.3
      - 0.13
      - reset inverter
    * - MN14
@@ -1192,7 +1192,7 @@ The cell is 29 sites wide (13.92 by 7.56 um, 105.24 um2), against 110.68 um2 for
 
 The lower row holds the pulse generator at the left: the pulse NAND, the chain inverters with their 0.5 um gates and MC1, whose gate runs along y. The hv latch follows, with MN17 and MN18 in the left gap, MP17 to MP20 in a VDDH NWell that covers only the lower row (with its ntap1 above the pmos) and MN19 and MN20 in the right gap. Its two gate lines run along x through all four stacks, L below L_N, so that the L drains of MN17 and MP17 lie at the top of the row, under the pull-downs. Between the stacks the lines are Gat.a wide and keep to the edges where they face each other, away from the drain strips. The upper row holds the gating at the left. MP8 with MP9 and MP6 with MP10 are two 2.0 um pmos stacks with horizontal gates that start under the VDD rail, so that only their VDD contacts sit under it. MP7 and MP11 sit beside them over the lv ntap1, and the lv nmos run below the top rail. The three pull-downs share one Activ right of the gating and NW.d1 above the VDDH NWell (y = 4.62 to 6.62 um), VSS | RST | L | RST | VSS | CLR | L | CLR | VSS | SET | L_N | SET | VSS, each device in two 2.0 um fingers, so that L and L_N each have shared drain regions. The L and L_N drains have two contacts each, at their lower ends, and the VSS region between the two L drains is contacted only above the Metal1 that joins them. The rest of each drain is bare diffusion, whose resistance is negligible at the pull-down current, so that no Metal1 of L or L_N runs along the fingers. ThickGateOx covers the upper row right of the gating and the lower row right of MC1.
 
-P_N crosses from the NAND to the gating on Metal2 over the VDD rail. L and L_N cross it in one straight Metal2 hop each, 3.1 um apart. L drops 2.3 um from MN16's drain at x = 8.69 um onto the Metal1 that joins the L drains of MN17 and MP17, and L_N drops 2.8 um from MN14's drain at x = 12.01 um onto the L_N gate line between MP19 and MN19. RST reaches its pull-down from a bar under the Activ, CLR and SET from bars above it. SET, CLR, DR and RST stay in the upper row, SET and CLR on Metal2 along the top of the cell. The extracted wiring puts 1.8 fF on L and 1.6 fF on L_N, 0.38 fF of it between the two, and 3.8 and 3.6 fF on SET and CLR. The row lsdfrbp_lv_stress keeps only 3 mV of margin at ss, so a change to the wiring of SET, CLR or P_N must be checked against it (Results, Voltage across lv devices). The wiring of L and L_N makes Q fall 170 ps later at ss (``python -m zarva_lift.char.flop --wiring``, Results).
+P_N crosses from the NAND to the gating on Metal2 over the VDD rail. L and L_N cross it in one straight Metal2 hop each, 3.1 um apart. L drops 2.3 um from MN16's drain at x = 8.69 um onto the Metal1 that joins the L drains of MN17 and MP17, and L_N drops 2.8 um from MN14's drain at x = 12.01 um onto the L_N gate line between MP19 and MN19. RST reaches its pull-down from a bar under the Activ, CLR and SET from bars above it. The upper lv nmos lie in one Activ (DB, D, RST, RESET_B, VSS, RESET_B, RST from the left), and the RST region that MN6 shares with MN7 joins MN13's drain on Metal1 under the VSS contacts. SET, CLR, DR and RST stay in the upper row, SET and CLR on Metal2 along the top of the cell. The extracted wiring puts 1.8 fF on L and 1.6 fF on L_N, 0.38 fF of it between the two, and 3.8 and 3.6 fF on SET and CLR. The row lsdfrbp_lv_stress keeps only 3 mV of margin at ss, so a change to the wiring of SET, CLR or P_N must be checked against it (Results, Voltage across lv devices). The wiring of L and L_N makes Q fall 171 ps later at ss (``python -m zarva_lift.char.flop --wiring``, Results).
 
 The generator draws the lv NWell, its ntap1 and the lv pmos implant itself (Template with lv_drawn). The NWell keeps the kit's band height, y = 1.75 to 5.81 um, from 0.24 um left of the edge to x = 7.09 um. ThickGateOx starts at x = 7.05 um in the upper row. The abutment check places the cell beside the kit's cells in every flip.
 
@@ -1217,22 +1217,22 @@ At ss an hv nmos with 1.08 V on its gate is barely on, so the pulse must last un
      - 324
      - 2.51
    * - ss
-     - 684
+     - 685
      - 969
      - 1346
      - 599
      - 2.25
    * - skew
-     - 596
+     - 597
      - 783
      - 966
      - 475
      - 2.03
    * - skew_sf
-     - 504
+     - 505
      - 675
      - 830
-     - 400
+     - 401
      - 2.07
 
 .. list-table:: Single changes, schematic figures at ss and skew_sf
@@ -1247,20 +1247,20 @@ At ss an hv nmos with 1.08 V on its gate is barely on, so the pulse must last un
      - 248 ps pulse, no write
      - 189 ps pulse, no write
    * - no MC1
-     - 685, 970
+     - 686, 970
      - 1.26
      - 1.18
    * - chain gates 0.75 um, no MC1
      - 685, 969
      - 2.12
-     - 1.92
+     - 1.91
    * - outputs in two fingers (1.12 and 0.8 um)
      - 637, 1041
      - 1.82
      - 1.66
    * - reset pull-down 3.0 um
      - 684, 955
-     - 2.32
+     - 2.31
      - 2.12
    * - latch pmos 0.45 um
      - 779, 989
@@ -1288,7 +1288,7 @@ A chain of minimum-length inverters gives a pulse of 250 ps at ss whose peak doe
      - ss
      - tt
    * - drawn
-     - 1.093 (DR)
+     - 1.092 (DR)
      - 1.074 (C1)
    * - chain gates 0.75 um, no MC1
      - 1.274 (C1)
@@ -1298,7 +1298,7 @@ A chain of minimum-length inverters gives a pulse of 250 ps at ss whose peak doe
      - 1.156 (C2)
    * - two NOR gates with pmos stacks in place of the pass pmos
      - 1.173 (R1)
-     - 1.171 (R1)
+     - 1.172 (S1)
    * - sg13g2_nor2_1, inner node of its pmos stack
      - 1.167
      - 1.163
@@ -1307,6 +1307,6 @@ The first schematic gated the pulse with two NOR gates, whose pmos stacks leave 
 
 The pull-downs are 4.0 um in two fingers against 0.3 um latch pmos. The reset pull-down MN16 has the width of MN15, because the reset is a static fight against MP17 and a 3.0 um MN16 loses it at the skew case once the latch pmos are 1.5 times wider. With 0.45 um latch pmos every write and the reset still hold at skew and skew_sf (the table above), so the latch pmos keep the 1.5 times margin of the shifters. The outputs are one finger. Two fingers make Q rise 47 ps faster at ss, but load L and L_N, so the slower edge (Q falling, which waits for L_N to rise through MP18) gets 72 ps slower.
 
-With the drawn sizes the flip-flop still captures both levels and resets at the skew case down to VDD = 0.996 V, where the pull-downs no longer win against the latch pmos, whatever the pulse width. The hold time, the least delay from CLK at half of VDD to a falling D at which the rising D is still captured, is 902 ps at ss and 586 ps at tt. It is set by the pulse and is long for a flip-flop of this speed. Both figures are from the same command, which finds them by bisection in 8 steps, and ``python -m zarva_lift.char.flop --limits`` gives 0.992 V, 926 ps and 598 ps on the extracted cell. A path into D must be at least that slow, so cfgreg's hold fixing must cover it.
+With the drawn sizes the flip-flop still captures both levels and resets at the skew case down to VDD = 0.997 V, where the pull-downs no longer win against the latch pmos, whatever the pulse width. The hold time, the least delay from CLK at half of VDD to a falling D at which the rising D is still captured, is 902 ps at ss and 598 ps at tt. It is set by the pulse and is long for a flip-flop of this speed. Both figures are from the same command, which finds them by bisection in 8 steps, and ``python -m zarva_lift.char.flop --limits`` gives 0.996 V, 926 ps and 598 ps on the extracted cell. A path into D must be at least that slow, so cfgreg's hold fixing must cover it.
 
 Q falling is the slower edge on every corner. It waits for CLR to pull L down, for MP18 to pull L_N up and then for the output inverter. Wider latch pmos would pull L_N up sooner but also fight MN15 longer, and with 0.45 um the fall is 20 ps slower at ss, not faster.

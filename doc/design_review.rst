@@ -314,7 +314,7 @@ Findings made while building step 2
 Findings made while building step 3
 -----------------------------------
 
-These findings come from the schematic of zs_lsdfrbp_1 as first written, run with ``python -m zarva_lift.char.flop`` and ``--kicks``. Each is a device-level change inside the plan's circuit for that cell, so no separate design review was run.
+Findings 22 to 25 come from the schematic of zs_lsdfrbp_1 as first written, run with ``python -m zarva_lift.char.flop`` and ``--kicks``, and finding 26 from the extracted cell in the lv-voltage bench. Each is a device-level change inside the plan's circuit for that cell, so no separate design review was run.
 
 .. list-table::
    :header-rows: 1
@@ -350,3 +350,9 @@ These findings come from the schematic of zs_lsdfrbp_1 as first written, run wit
      - breaks a requirement
      - Longer chain gates and MC1 (finding 22), a pulse of 1346 ps at ss against a write of 599 ps.
      - The rows lsdfrbp_swing_high, lsdfrbp_swing_low and their _skew rows.
+   * - 26
+     - The data NAND's stack node floats below VSS
+     - RESET_B falling with D low: 1.165 times VDD at ss.
+     - breaks a requirement
+     - MN6 returns to RST, with no series nmos.
+     - Row lsdfrbp_lv_stress, fault data_nand_stack.

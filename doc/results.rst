@@ -152,19 +152,19 @@ benches/cq_pair.sp clocks zs_lsdfrbp_1 and, beside it, the kit's sg13g2_dfrbp_1 
      - 110.68 (52.62 and 58.06)
      - 52.62
    * - CLK to Q rise at ss (ps)
-     - 709.9
+     - 710.2
      - 818.7
      - 315.6
    * - CLK to Q fall at ss (ps)
-     - 999.4
+     - 999.6
      - 1113.2
      - 326.3
    * - CLK to Q rise at tt (ps)
-     - 403.4
+     - 403.6
      - 459.7
      - 212.1
    * - CLK to Q fall at tt (ps)
-     - 570.8
+     - 571.0
      - 668.3
      - 217.1
    * - energy per cycle, D toggling, ss (fJ)
@@ -188,9 +188,9 @@ benches/cq_pair.sp clocks zs_lsdfrbp_1 and, beside it, the kit's sg13g2_dfrbp_1 
      - not measured
      - not measured
 
-The delays and energies come from ``signoff sim signoff/zarva.toml cq_pair --corner ss`` and ``--corner tt`` on the extracted cells, and the row lsdfrbp_clk_to_q_margin of ``signoff run signoff/zarva.toml`` holds the ss margin of the worse edge, 108.8 ps (56.3 ps at tt). The failing transition is from ``signoff sim signoff/zarva.toml slow_clock --corner ss`` and ``--corner tt`` (the stretch row lsdfrbp_fail_slew), which printed 20 ns and lsdfrbp_never_failed = 1 at both corners. The area of zs_lsdfrbp_1 is signoff's figure zs_lsdfrbp_1.area_um2, and that of the kit cell its LEF size, 13.92 by 3.78 um.
+The delays and energies come from ``signoff sim signoff/zarva.toml cq_pair --corner ss`` and ``--corner tt`` on the extracted cells, and the row lsdfrbp_clk_to_q_margin of ``signoff run signoff/zarva.toml`` holds the ss margin of the worse edge, 108.5 ps (56.1 ps at tt). The failing transition is from ``signoff sim signoff/zarva.toml slow_clock --corner ss`` and ``--corner tt`` (the stretch row lsdfrbp_fail_slew), which printed 20 ns and lsdfrbp_never_failed = 1 at both corners. The area of zs_lsdfrbp_1 is signoff's figure zs_lsdfrbp_1.area_um2, and that of the kit cell its LEF size, 13.92 by 3.78 um.
 
-The merged cell is 5 % smaller than the pair and faster on both edges, by 109 ps at ss on the rise and 114 ps on the fall. The aim of a CLK to Q of at most 0.6 times the pair's is missed: the worse edge is 0.90 times the pair's at ss (the figure ratio of the bench) and 0.88 at tt. The pair spends 316 to 326 ps in the kit's flip-flop and the rest in zs_lsup_1's latch. zs_lsdfrbp_1 replaces the first part by its pulse generator, two gates from CLK to a pulse line, but keeps a latch of the same kind, whose slower node is pulled up by a 0.3 um hv pmos. Q falling waits for that node, L_N. ``python -m zarva_lift.char.flop --wiring`` runs the extracted cell at ss once as it is and once without the wiring capacitance of L and L_N (1.8 and 1.6 fF): the edges become 642 and 829 ps, so that this wiring costs 68 ps on the rise and 170 ps on the fall. Before the latch was drawn under the pull-downs, L and L_N carried 2.5 and 2.2 fF and the cell took 738 and 1057 ps at ss. Most of what remains is the latch's own gate lines, which cross the edge of the VDDH NWell twice, and its drain strips (Cells, zs_lsdfrbp_1, Layout).
+The merged cell is 5 % smaller than the pair and faster on both edges, by 108 ps at ss on the rise and 114 ps on the fall. The aim of a CLK to Q of at most 0.6 times the pair's is missed: the worse edge is 0.90 times the pair's at ss (the figure ratio of the bench) and 0.88 at tt. The pair spends 316 to 326 ps in the kit's flip-flop and the rest in zs_lsup_1's latch. zs_lsdfrbp_1 replaces the first part by its pulse generator, two gates from CLK to a pulse line, but keeps a latch of the same kind, whose slower node is pulled up by a 0.3 um hv pmos. Q falling waits for that node, L_N. ``python -m zarva_lift.char.flop --wiring`` runs the extracted cell at ss once as it is and once without the wiring capacitance of L and L_N (1.8 and 1.6 fF): the edges become 642 and 829 ps, so that this wiring costs 68 ps on the rise and 171 ps on the fall. Before the latch was drawn under the pull-downs, L and L_N carried 2.5 and 2.2 fF and the cell took 738 and 1057 ps at ss. Most of what remains is the latch's own gate lines, which cross the edge of the VDDH NWell twice, and its drain strips (Cells, zs_lsdfrbp_1, Layout).
 
 The pulse generator fires at every clock edge, so zs_lsdfrbp_1 draws 47 fJ per cycle more than the pair at ss with D held, and about 15 % more with D toggling.
 
@@ -201,7 +201,7 @@ The pulse generator fires at every clock edge, so zs_lsdfrbp_1 draws 47 fJ per c
 Voltage across lv devices
 -------------------------
 
-benches/lv_stress.sp takes every cell of the library through the four power modes of the plan in one transient: VDDH first (VDD at 0 V, VDDH ramped in 10 us), normal (every input combination, 100 ps edges, 10 fF on each output), core off (VDD at 0 V for 1 ms with every enable and ISO_N low) and VDDH ramp (VDD on, VDDH taken to 0 V and ramped back in 10 us, once with A low and once with A high). Its post script, ``python -m zarva_lift.stress``, reads the extracted subcircuits that signoff simulated, finds every sg13_lv_nmos and sg13_lv_pmos, and takes for each the largest voltage between any two of its four terminals in each mode. The rows CELL_lv_stress bound the largest over all modes at 1.10 times the corner's VDD, because signoff does not check voltages across devices.
+benches/lv_stress.sp takes every cell of the library through the four power modes of the plan in one transient: VDDH first (VDD at 0 V, VDDH ramped in 10 us), normal (every input combination, 100 ps edges, 10 fF on each output, and the reset of zs_lsdfrbp_1 asserted and released with D low and with D high and D toggled while it is asserted), core off (VDD at 0 V for 1 ms with every enable and ISO_N low) and VDDH ramp (VDD on, VDDH taken to 0 V and ramped back in 10 us, once with A low and once with A high). Its post script, ``python -m zarva_lift.stress``, reads the extracted subcircuits that signoff simulated, finds every sg13_lv_nmos and sg13_lv_pmos, and takes for each the largest voltage between any two of its four terminals in each mode. The rows CELL_lv_stress bound the largest over all modes at 1.10 times the corner's VDD, because signoff does not check voltages across devices.
 
 .. list-table:: Largest voltage across an lv device (mV), and the ratio to VDD
    :header-rows: 1
@@ -235,7 +235,7 @@ benches/lv_stress.sp takes every cell of the library through the four power mode
      - 1.023
      - lsupen_lv_stress, met
    * - zs_lsupen_1, tt
-     - 294
+     - 245
      - 1223
      - 1223
      - 1216
@@ -259,18 +259,18 @@ benches/lv_stress.sp takes every cell of the library through the four power mode
      - 34.5
      - 1185
      - 1185
-     - 1146
+     - 1107
      - 1.097
      - lsdfrbp_lv_stress, met
    * - zs_lsdfrbp_1, tt
      - 108
      - 1316
      - 1316
-     - 1250
+     - 1224
      - 1.097
      - lsdfrbp_lv_stress, met
 
-The figures are from ``signoff sim signoff/zarva.toml lv_stress --corner ss`` and ``--corner tt``, the zs_lsdfrbp_1 rows from the same commands at the commit that drew its latch under the pull-downs. zs_hvisolo_1 has no lv device and prints no figure. In zs_lsdfrbp_1 the largest voltage at ss is across MN3, between its gate C2 and C3 after a falling CLK edge, as the long-gate chain inverters drive those nodes a little past the rails. At tt it is across MN5, between C3 and N4, the inner node of the pulse NAND's nmos stack, which dips below VSS after the same edge. zs_lsdfrbp_1 keeps only 3 mV under the bound at ss, and its margin against the kit's own gates is discussed in Cells, zs_lsdfrbp_1, Sizing. A trial layout with about 0.3 fF less wiring on each of SET and CLR exceeded the bound at ss. That trial is not part of the project, but it shows that this row must be run again after any change to the wiring of the pulse lines. The excess over 1.00 is the overshoot of lv-driven nodes on 100 ps edges, A_N in the shifters and the NOR's nodes in zs_isolo_1. The first layout of zs_isolo_1, without the capacitors on ISO and with MP3 next to X, gave 1.202 at ss and 1.189 at tt from the same bench (Cells, zs_isolo_1). The faults check plants the wiring of the plan's first zs_isolo_1, ISO_N straight on the lv gates of the NOR (tests/faults/isolo_iso_n_on_lv_gate.patch), and the row isolo_lv_stress catches it at 2.79 times VDD. tests/test_stress.py also runs the deck with a stand-in isolation cell wired that way and reads VDDH over VDD, 2.78 at ss.
+The figures are from ``signoff sim signoff/zarva.toml lv_stress --corner ss`` and ``--corner tt`` at the commit that returned MN6 of zs_lsdfrbp_1 to RST. zs_hvisolo_1 has no lv device and prints no figure. In zs_lsdfrbp_1 the largest voltage at ss is across MN3, between its gate C2 and C3 after a falling CLK edge, as the long-gate chain inverters drive those nodes a little past the rails. At tt it is across MN5, between C3 and N4, the inner node of the pulse NAND's nmos stack, which dips below VSS after the same edge. The data NAND has no such node (Cells, zs_lsdfrbp_1), and the fault data_nand_stack, which restores a series nmos on RESET_B below MN6, is caught by lsdfrbp_lv_stress at 1.165 times VDD at ss. zs_lsdfrbp_1 keeps only 3 mV under the bound at ss, and its margin against the kit's own gates is discussed in Cells, zs_lsdfrbp_1, Sizing. A trial layout with about 0.3 fF less wiring on each of SET and CLR exceeded the bound at ss. That trial is not part of the project, but it shows that this row must be run again after any change to the wiring of the pulse lines. The excess over 1.00 is the overshoot of lv-driven nodes on 100 ps edges, A_N in the shifters and the NOR's nodes in zs_isolo_1. The first layout of zs_isolo_1, without the capacitors on ISO and with MP3 next to X, gave 1.202 at ss and 1.189 at tt from the same bench (Cells, zs_isolo_1). The faults check plants the wiring of the plan's first zs_isolo_1, ISO_N straight on the lv gates of the NOR (tests/faults/isolo_iso_n_on_lv_gate.patch), and the row isolo_lv_stress catches it at 2.79 times VDD. tests/test_stress.py also runs the deck with a stand-in isolation cell wired that way and reads VDDH over VDD, 2.78 at ss.
 
 Power modes
 -----------
@@ -365,7 +365,7 @@ The first zs_lsup_1, with its pmos-only keeper, settled with X near 1.1 V and dr
 Sign-off state
 --------------
 
-``signoff run signoff/zarva.toml`` ends in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for zs_lsup_1, zs_lsupen_1, zs_isolo_1, zs_hvisolo_1 and zs_lsdfrbp_1. The abutment check places the five cells beside sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_fill_1, sg13g2_slgcp_1 and sg13g2_dlhq_1. routed, liberty, arcs, the spec rows of cells that are not drawn yet and lsdfrbp_clock_slew_margin, which divides by the CLK max_transition of a Liberty that does not exist yet, stay open on the pending list. The faults check plants six faults: hv_pulldown_contact (the contacts of the source shared by MN2 and MN1 removed), lsupen_pins_swapped (the A and EN pin labels swapped) and pulse_chain_cut (the wire from C1 to the gates of the second chain inverter of zs_lsdfrbp_1 removed) are caught by lvs, rule_nudged_table by ``zarva-lift rules check``, rule_nudged_layout (Gat.a3 set to 0.445 um) by drc, and isolo_iso_n_on_lv_gate by the row isolo_lv_stress.
+``signoff run signoff/zarva.toml`` ends in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for zs_lsup_1, zs_lsupen_1, zs_isolo_1, zs_hvisolo_1 and zs_lsdfrbp_1. The abutment check places the five cells beside sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_fill_1, sg13g2_slgcp_1 and sg13g2_dlhq_1. routed, liberty, arcs, the spec rows of cells that are not drawn yet and lsdfrbp_clock_slew_margin, which divides by the CLK max_transition of a Liberty that does not exist yet, stay open on the pending list. The faults check plants seven faults: hv_pulldown_contact (the contacts of the source shared by MN2 and MN1 removed), lsupen_pins_swapped (the A and EN pin labels swapped) and pulse_chain_cut (the wire from C1 to the gates of the second chain inverter of zs_lsdfrbp_1 removed) are caught by lvs, rule_nudged_table by ``zarva-lift rules check``, rule_nudged_layout (Gat.a3 set to 0.445 um) by drc, isolo_iso_n_on_lv_gate by the row isolo_lv_stress, and data_nand_stack (the data NAND of zs_lsdfrbp_1 on a series nmos stack) by the row lsdfrbp_lv_stress.
 
 CI time
 -------
