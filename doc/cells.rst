@@ -6,7 +6,7 @@ zs_lsup_1
 
 zs_lsup_1 shifts a signal up from the 1.2 V core supply (VDD) to 3.3 V (VDDH), with X = A. It is 16 sites wide (7.68 by 7.56 um, 58.1 um2) in the double-height template.
 
-The circuit is the keeper and S-R latch of Fig. 2.1 in Theory of Clocked Storage Elements, section 2.1 (Latch based clocked storage elements), built from hv devices. A cross-coupled hv pmos pair on VDDH (MP1, MP2) is the keeper and holds the state on NA and NB. An lv input inverter (MN0, MP0) makes A_N. Two hv nmos pull-downs act as the set and reset inputs and write the keeper by force, MN1 with gate A pulling NB low and MN2 with gate A_N pulling NA low. An hv output inverter driven by NB gives X. When A rises, NB is pulled low, MP1 raises NA to VDDH, MP2 turns off and X rises to VDDH. When A falls, A_N pulls NA low and the cell flips the other way. A small hv nmos MN4 (drain NA, gate NB) holds NA low while NB is high, so both keeper nodes are driven in that state and the cell powers up with X low (Power-up, below). Once the keeper has flipped, no path from VDDH to VSS remains on.
+The circuit is the keeper and S-R latch of Fig. 2.1 in Theory of Clocked Storage Elements, section 2.1 (Latch based clocked storage elements), built from hv devices. A cross-coupled hv pmos pair on VDDH (MP1, MP2) is the keeper and holds the state on NA and NB. An lv input inverter (MN0, MP0) makes A_N. Two hv nmos pull-downs act as the set and reset inputs and write the keeper by force, MN1 with gate A pulling NB low and MN2 with gate A_N pulling NA low. An hv output inverter driven by NB gives X. When A rises, NB is pulled low, MP1 raises NA to VDDH, MP2 turns off and X rises to VDDH. When A falls, A_N pulls NA low and the cell flips the other way. A small hv nmos MN4 (drain NA, gate NB) holds NA low while NB is high, so both keeper nodes are driven in that state and X settles low once VDDH is up with VDD off (Power-up, below). Once the keeper has flipped, no path from VDDH to VSS remains on.
 
 A must be driven from a VDD-level signal, because it reaches the gates of the lv input inverter. An output at VDDH, such as the X of another zs_lsup_1 or of zs_lsupen_1, must never drive A. A reaches only gates, so the cell's function does not depend on the strength of its driver, and no path leads from A or VDD into VDDH while VDDH is off.
 
@@ -377,7 +377,7 @@ Power-up
 
 While VDD is off, A and A_N are low, so neither pull-down is on and nothing sets the keeper as VDDH comes up. A cross-coupled pmos pair alone brings NA and NB up together and settles on the ratio of the leakage currents on each node. Where the low node is left floating, the result depends on that ratio. On a slow ramp the first cell settled mid at tt, with NB at 1.46 V and 80 uA through the output inverter, and high at ss.
 
-The cell therefore has a half latch. MN4 (drain NA, gate NB, source VSS, 0.3 um, L 0.45 um) holds NA low once NB is above its threshold. MP2 then stays on and drives NB to VDDH, X comes up low, and both keeper nodes are driven. MN4 is off while NB is low. This does not depend on the ramp, unlike a fix that couples NB to VDDH, whose charge leaks away on a slow ramp.
+The cell therefore has a half latch. MN4 (drain NA, gate NB, source VSS, 0.3 um, L 0.45 um) holds NA low once NB is above its threshold. MP2 then stays on and drives NB to VDDH, X settles low, and both keeper nodes are driven. MN4 is off while NB is low, so X can follow VDDH up during the ramp until NB passes MN4's threshold, and only then falls. The settled low state was shown at tt and ss for 10 us and 10 ms ramps. With mismatch at the fast corner and 125 C, X can settle high. Where X must stay low through the ramp, use zs_lsupen_1 with EN low.
 
 .. list-table::
    :header-rows: 1
@@ -528,7 +528,7 @@ zs_lsupen_1
 
 zs_lsupen_1 shifts A up from VDD to VDDH and gates it with an enable at VDDH, X = A & EN. EN low holds X at VSS whatever A is, also while VDD is at 0 V and while VDDH ramps up, so one VDDH-side signal (ISO_N in cfgreg) can keep the output defined through every power mode. It is 18 sites wide (8.64 by 7.56 um, 65.3 um2).
 
-The cell is the shifter core of zs_lsup_1 (MN0, MP0, MN1, MN2, MP1, MP2 and MN4, with the same sizes) with an output NOR on VDDH, X = NOR(NB, EN_N). An hv inverter of EN on VDDH (MP6, MN6) makes EN_N. MP5, gated by EN_N, is in series with MP3 and cuts the pull-up off while EN is low, and MN5, also gated by EN_N, clamps X to VSS. EN_N follows VDDH up while EN is low, so the clamp turns on as soon as VDDH passes its threshold, independently of VDD and of the state of the core.
+The cell is the shifter core of zs_lsup_1 (MN0, MP0, MN1, MN2, MP1, MP2 and MN4, with the same sizes) with an output NOR on VDDH, X = NOR(NB, EN_N). While VDD is at 0 V, the core can also settle with NA near VDDH and NB near 1 V, where MN4 is on but weaker than MP1. The cell then draws a static current from VDDH through MP1 and MN4 until VDD comes up, and X stays clamped by MN5. An hv inverter of EN on VDDH (MP6, MN6) makes EN_N. MP5, gated by EN_N, is in series with MP3 and cuts the pull-up off while EN is low, and MN5, also gated by EN_N, clamps X to VSS. EN_N follows VDDH up while EN is low, so the clamp turns on as soon as VDDH passes its threshold, independently of VDD and of the state of the core.
 
 EN must be driven from a VDDH-level signal. A VDD-level signal on EN would leave MP6 partly on and the output at the mercy of MP6 against MN6. A is driven as for zs_lsup_1.
 

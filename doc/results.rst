@@ -360,7 +360,7 @@ The swing rows with the suffix _skew run at ss with VDDH 3.6 V and -40 C (``sign
 
 benches/retention.sp first stores a 1 in one copy of zs_lsdfrbp_1 and a 0 in another, then takes VDD, CLK, D and RESET_B to 0 V together in 1 us, holds them there for 1 ms and brings VDD and RESET_B back in 1 us. Each copy has a VDDH source of its own, whose current is averaged over the middle 0.8 ms of the off period. The transient steps are at most 100 ns, so that each VDD ramp has ten points: with steps of up to 1 us the solver flipped the stored 1 during the ramp back up in a layout of the cell drawn before the present one, while 10 ns, 30 ns and 100 ns steps kept it.
 
-The first zs_lsup_1, with its pmos-only keeper, settled with X near 1.1 V and drew about 80 uA from VDDH in the power-up case at tt. The redrawn cell comes up low at both corners and at both ramps, and draws leakage only.
+The first zs_lsup_1, with its pmos-only keeper, settled with X near 1.1 V and drew about 80 uA from VDDH in the power-up case at tt. 1 ms after either ramp the redrawn cell is low at both corners and draws leakage only.
 
 Sign-off state
 --------------
