@@ -100,29 +100,88 @@ class Threshold:
         fails = transition >= self.limit
         captured = not (fails and self.edge == "rising")
         kept = not (fails and self.edge == "falling")
-        return slow_clock.Run(transition, {}, captured, kept)
+        return slow_clock.Run(self.edge, transition, {}, captured, kept)
 
 
-@pytest.mark.parametrize("limit", [0.3, 7.0])
-def test_search_brackets_the_failing_transition(limit):
-    check = Threshold(limit)
+@pytest.mark.parametrize("edge", slow_clock.EDGES)
+@pytest.mark.parametrize("limit", [0.3, 70.0, 990.0])
+def test_search_brackets_the_failing_transition(limit, edge):
+    check = Threshold(limit, edge)
     result = slow_clock.search(check)
     assert len(check.asked) == 2 + slow_clock.STEPS
     assert result.pass_ns < limit <= result.fail_ns
-    # eight halvings of a log range of 400
-    assert result.fail_ns / result.pass_ns == pytest.approx(400 ** (1 / 256), rel=1e-6)
+    # eight halvings of a log range of 20000
+    assert result.fail_ns / result.pass_ns == pytest.approx(20000 ** (1 / 256), rel=1e-6)
     assert not result.never_failed and not result.failed_at_start
 
 
 def test_search_reports_a_flip_flop_that_never_fails():
-    result = slow_clock.search(Threshold(25.0))
-    assert (result.fail_ns, result.never_failed, result.failed_at_start) == (20.0, True, False)
+    # just past the top of the range
+    result = slow_clock.search(Threshold(1001.0))
+    assert (result.fail_ns, result.never_failed, result.failed_at_start) == (1000.0, True, False)
     assert len(result.runs) == 1
 
 
 def test_search_reports_a_flip_flop_that_fails_at_once():
     result = slow_clock.search(Threshold(0.01))
     assert (result.fail_ns, result.pass_ns, result.never_failed, result.failed_at_start) == (0.05, None, False, True)
+
+
+def test_runs_of_one_edge_are_judged_at_that_edge_alone():
+    assert slow_clock.Run("rising", 5.0, {}, False, True).fails
+    assert not slow_clock.Run("rising", 5.0, {}, True, False).fails
+    assert slow_clock.Run("falling", 5.0, {}, True, False).fails
+    assert not slow_clock.Run("falling", 5.0, {}, True, True).fails
+    assert slow_clock.Run("both", 5.0, {}, False, True).fails
+    assert slow_clock.Run("both", 5.0, {}, True, False).fails
+    assert not slow_clock.Run("both", 5.0, {}, True, True).fails
+
+
+class TwoEdges:
+    """A flip-flop whose rising edge misses D from one transition on and whose falling edge captures D from
+    another; a fast edge never fails."""
+
+    def __init__(self, rising, falling):
+        self.limits, self.asked = {"rising": rising, "falling": falling}, []
+
+    def __call__(self, edge, transition):
+        self.asked.append((edge, transition))
+        rise = transition if edge in ("both", "rising") else 0.0
+        fall = transition if edge in ("both", "falling") else 0.0
+        captured = rise < self.limits["rising"]
+        kept = captured and fall < self.limits["falling"]
+        return slow_clock.Run(edge, transition, {}, captured, kept)
+
+
+@pytest.mark.parametrize("rising,falling,first", [(60.0, 450.0, "rising"), (450.0, 60.0, "falling")])
+def test_search_edges_reports_each_edge_in_either_order(rising, falling, first):
+    both, edges = slow_clock.search_edges(TwoEdges(rising, falling))
+    assert both.pass_ns < 60.0 <= both.fail_ns
+    assert slow_clock.first_failing_edge(both) == first
+    assert edges[first] is both
+    assert edges["rising"].pass_ns < rising <= edges["rising"].fail_ns
+    assert edges["falling"].pass_ns < falling <= edges["falling"].fail_ns
+
+
+def test_search_edges_searches_the_other_edge_alone_where_it_never_fails():
+    check = TwoEdges(60.0, 1001.0)
+    both, edges = slow_clock.search_edges(check)
+    assert edges["rising"] is both
+    assert (edges["falling"].fail_ns, edges["falling"].never_failed) == (1000.0, True)
+    assert ("falling", 1000.0) in check.asked
+
+
+def test_search_edges_runs_once_where_nothing_fails():
+    check = TwoEdges(1001.0, 1001.0)
+    both, edges = slow_clock.search_edges(check)
+    assert check.asked == [("both", 1000.0)]
+    assert edges == {"rising": both, "falling": both} and both.never_failed
+
+
+def test_search_edges_reports_a_failure_at_the_bottom_of_the_range():
+    both, edges = slow_clock.search_edges(TwoEdges(0.01, 450.0))
+    assert (both.fail_ns, both.failed_at_start, slow_clock.first_failing_edge(both)) == (0.05, True, "rising")
+    assert edges["falling"].pass_ns < 450.0 <= edges["falling"].fail_ns
 
 
 GOOD = {"a_before": 0.01, "b_before": 2.99, "a_captured": 2.99, "b_captured": 0.01,
@@ -139,13 +198,36 @@ GOOD = {"a_before": 0.01, "b_before": 2.99, "a_captured": 2.99, "b_captured": 0.
     ({"b_end": 0.4}, True, False),
 ])
 def test_judge_fails_either_copy_at_either_edge(changes, captured, kept):
-    run = slow_clock.judge(1.0, dict(GOOD, **changes), 3.0)
+    run = slow_clock.judge("rising", 1.0, dict(GOOD, **changes), 3.0)
     assert (run.captured, run.kept) == (captured, kept)
+    if captured:
+        run = slow_clock.judge("falling", 1.0, dict(GOOD, **changes), 3.0)
+        assert run.fails == (not kept)
 
 
 def test_judge_refuses_a_run_whose_starting_levels_are_wrong():
     with pytest.raises(slow_clock.SlowClockError, match="starting level"):
-        slow_clock.judge(1.0, dict(GOOD, b_before=1.5), 3.0)
+        slow_clock.judge("rising", 1.0, dict(GOOD, b_before=1.5), 3.0)
+
+
+def test_judge_refuses_a_falling_edge_after_a_rising_edge_that_captured_nothing():
+    with pytest.raises(slow_clock.SlowClockError, match="captured nothing"):
+        slow_clock.judge("falling", 1.0, dict(GOOD, a_captured=0.01), 3.0)
+
+
+def test_edge_deck_puts_the_transition_on_its_own_edge_and_steps_with_the_slow_ramp():
+    rising = slow_clock.edge_deck("zs_lsdfrbp_1", "rising", 600.0, "header", "cells")
+    assert "rising CLK transition of 600 ns and a falling one of 0.05 ns" in rising
+    # 600 ns over 0.6 is a 1000 ns ramp, so the clock runs from 10 to 1010 ns and steps are at most 100 ps
+    assert "10n 0 1010n {vdd}" in rising
+    assert "tran 1p " in rising and " 0 100p" in rising
+    falling = slow_clock.edge_deck("zs_lsdfrbp_1", "falling", 0.3, "header", "cells")
+    assert "rising CLK transition of 0.05 ns and a falling one of 0.3 ns" in falling
+    assert " 0 10p" in falling
+    both = slow_clock.edge_deck("zs_lsdfrbp_1", "both", 0.3, "header", "cells")
+    assert "rising CLK transition of 0.3 ns and a falling one of 0.3 ns" in both
+    with pytest.raises(slow_clock.SlowClockError, match="no CLK edge"):
+        slow_clock.edge_deck("zs_lsdfrbp_1", "up", 1.0, "header", "cells")
 
 
 def test_read_figures_fails_on_a_missing_or_garbled_figure():
@@ -248,8 +330,11 @@ def test_slow_clock_bench_finds_the_transition_of_a_hand_calculation(nand, chain
                "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "ss", "SIGNOFF_VDDH": str(VDDH)}
     assert slow_clock.main(["zs_lsdfrbp_1"], environ=environ) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    # the bisection brackets within 2.4 %, and a pulse of a few ps at the boundary may or may not pass the latch
-    assert float(figures["lsdfrbp_fail_ns"]) == pytest.approx(expected, rel=0.05)
-    assert figures["lsdfrbp_fails_rising"] == ("1" if edge == "rising" else "0")
-    assert figures["lsdfrbp_fails_falling"] == ("1" if edge == "falling" else "0")
+    # the bisection brackets within 4 %, and a pulse of a few ps at the boundary may or may not pass the latch
+    other = "falling" if edge == "rising" else "rising"
+    assert float(figures["lsdfrbp_fail_ns"]) == pytest.approx(expected, rel=0.06)
+    assert (figures["lsdfrbp_never_failed"], figures["lsdfrbp_failed_at_start"]) == ("0", "0")
+    assert figures[f"lsdfrbp_{edge}_fail_ns"] == figures["lsdfrbp_fail_ns"]
+    # the other edge, searched alone, makes no pulse at all, or one that lasts at least the 1 ns of the chain
+    assert (figures[f"lsdfrbp_{other}_fail_ns"], figures[f"lsdfrbp_{other}_never_failed"]) == ("1000", "1")
     assert (tmp_path / "build" / "slow_clock" / "zs_lsdfrbp_1_ss.svg").read_text().startswith("<!-- generated by")

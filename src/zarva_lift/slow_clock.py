@@ -9,19 +9,25 @@ from pathlib import Path
 from .char.sizing import ngspice
 
 LOW_NS = 0.05
-HIGH_NS = 20.0
+HIGH_NS = 1000.0
 STEPS = 8
+# a run of edge "both" has the transition at both edges, a run of one edge has the other edge fast
+EDGES = ("rising", "falling")
 # transitions that the plot also shows, so that it has points when the search ends early
-PLOT_POINTS = (0.05, 0.2, 1.0, 5.0, 20.0)
+PLOT_POINTS = (0.05, 0.2, 1.0, 5.0, 20.0, 100.0, 1000.0)
 SHARE = 0.6
+# the largest time step is a ten-thousandth of the slower ramp, and at least 10 ps; steps of 5 ns flipped
+# a latch that saw no pulse on P_N in a 5 us falling transition at ss
+STEP_SHARE = 1e-4
+LEAST_STEP_PS = 10.0
 PREFIX = {"zs_lsdfrbp_1": "lsdfrbp"}
 PLOTS = Path("build/slow_clock")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# copy A captures 1 and copy B captures 0 at the slow rising edge, after a fast edge has stored the other level;
-# D then changes while CLK is high and the slow falling edge must leave both Q alone
+# copy A captures 1 and copy B captures 0 at the rising edge, after a fast edge has stored the other level;
+# D then changes while CLK is high and the falling edge must leave both Q alone
 DECK = """\
-* {cell} with a CLK transition of {transition:g} ns at both edges
+* {cell} with a rising CLK transition of {rise:g} ns and a falling one of {fall:g} ns
 .include {header}
 .include {netlist}
 VDD VDD 0 {{vdd}}
@@ -37,7 +43,7 @@ CL_A Q_A 0 10f
 CL_B Q_B 0 10f
 .control
 set num_threads=1
-tran 1p {stop}n 0 10p
+tran 1p {stop}n 0 {step:.6g}p
 meas tran a_before find v(q_a) at=9.9n
 meas tran b_before find v(q_b) at=9.9n
 meas tran a_captured find v(q_a) at={sample}n
@@ -58,6 +64,7 @@ class SlowClockError(Exception):
 
 @dataclasses.dataclass
 class Run:
+    edge: str
     transition: float
     values: dict
     captured: bool
@@ -65,6 +72,10 @@ class Run:
 
     @property
     def fails(self):
+        if self.edge == "rising":
+            return not self.captured
+        if self.edge == "falling":
+            return not self.kept
         return not (self.captured and self.kept)
 
 
@@ -76,23 +87,27 @@ class Search:
     failed_at_start: bool
     runs: list
 
-    @property
-    def failing(self):
-        return next((run for run in self.runs if run.transition == self.fail_ns), None)
 
-
-def deck(cell, transition, header, netlist):
-    """Deck for one CLK transition (20 to 80 %, ns) at both edges."""
-    full = transition / SHARE
-    rise_end = 10 + full
+def deck(cell, rise, fall, header, netlist):
+    """Deck for one rising and one falling CLK transition (20 to 80 %, ns)."""
+    rise_end = 10 + rise / SHARE
     change = rise_end + 4
     fall_start = change + 2
-    fall_end = fall_start + full
+    fall_end = fall_start + fall / SHARE
     end = fall_end + 6
-    return DECK.format(cell=cell, transition=transition, header=header, netlist=netlist,
+    step = max(LEAST_STEP_PS, STEP_SHARE * max(rise, fall) / SHARE * 1e3)
+    return DECK.format(cell=cell, rise=rise, fall=fall, header=header, netlist=netlist,
                        rise_end=f"{rise_end:.6g}", change=f"{change:.6g}", change_end=f"{change + 0.15:.6g}",
                        sample=f"{change - 0.05:.6g}", fall_start=f"{fall_start:.6g}", fall_end=f"{fall_end:.6g}",
-                       end=f"{end:.6g}", stop=f"{end + 1:.6g}")
+                       end=f"{end:.6g}", stop=f"{end + 1:.6g}", step=step)
+
+
+def edge_deck(cell, edge, transition, header, netlist):
+    """Deck with the transition at both edges, or at the given edge with the other one fast."""
+    ramps = {"both": (transition, transition), "rising": (transition, LOW_NS), "falling": (LOW_NS, transition)}
+    if edge not in ramps:
+        raise SlowClockError(f"no CLK edge {edge!r}")
+    return deck(cell, *ramps[edge], header, netlist)
 
 
 def read_figures(text):
@@ -108,16 +123,19 @@ def read_figures(text):
     return values
 
 
-def judge(transition, values, vddh):
+def judge(edge, transition, values, vddh):
     """Capture: each Q within 10 % of its new rail before D changes. Kept: neither Q crosses half of VDDH
-    after D has changed, and both end within 10 % of their rails."""
+    after D has changed, and both end within 10 % of their rails. A falling edge is judged only after a
+    fast rising edge that captured."""
     low, high, half = 0.1 * vddh, 0.9 * vddh, 0.5 * vddh
     if not (values["a_before"] < low and values["b_before"] > high):
-        raise SlowClockError(f"the fast edge before the {transition:g} ns edge stored no starting level")
+        raise SlowClockError(f"the fast edge before the run of {transition:g} ns ({edge}) stored no starting level")
     captured = values["a_captured"] > high and values["b_captured"] < low
     kept = (values["a_least"] > half and values["b_most"] < half
             and values["a_end"] > high and values["b_end"] < low)
-    return Run(transition, values, captured, kept)
+    if edge == "falling" and not captured:
+        raise SlowClockError(f"the fast rising edge before the {transition:g} ns falling edge captured nothing")
+    return Run(edge, transition, values, captured, kept)
 
 
 def search(check, low=LOW_NS, high=HIGH_NS, steps=STEPS):
@@ -136,6 +154,29 @@ def search(check, low=LOW_NS, high=HIGH_NS, steps=STEPS):
         else:
             low = middle
     return Search(high, low, False, False, runs)
+
+
+def first_failing_edge(found):
+    """The edge at which the failing run of a search with the transition at both edges failed, or None."""
+    failing = next((run for run in found.runs if run.transition == found.fail_ns and run.fails), None)
+    if failing is None:
+        return None
+    return "rising" if not failing.captured else "falling"
+
+
+def search_edges(check, low=LOW_NS, high=HIGH_NS, steps=STEPS):
+    """The search with the transition at both edges, and the failing transition of each edge: that of the
+    first search at the edge where it failed (or at both, where it never failed), and for the other edge
+    a search of that edge alone."""
+    both = search(lambda transition: check("both", transition), low, high, steps)
+    first = first_failing_edge(both)
+    edges = {}
+    for edge in EDGES:
+        if both.never_failed or edge == first:
+            edges[edge] = both
+        else:
+            edges[edge] = search(lambda transition: check(edge, transition), low, high, steps)
+    return both, edges
 
 
 def clock_max_transition(path):
@@ -167,7 +208,8 @@ def clock_max_transition(path):
 
 
 def plot(cell, corner, runs, vddh):
-    """Q over VDDH against the CLK transition, after the rising edge and after the falling edge."""
+    """Q over VDDH against the CLK transition, after the rising edge of runs whose rising edge has it, and
+    after the falling edge of runs whose falling edge has it and whose rising edge captured."""
     width, height, left, right, top, bottom = 560, 320, 60, 150, 30, 50
     span = math.log10(HIGH_NS) - math.log10(LOW_NS)
 
@@ -179,16 +221,16 @@ def plot(cell, corner, runs, vddh):
 
     ordered = sorted(runs, key=lambda run: run.transition)
     series = [
-        ("D 1, after rise", "#1f77b4", "a_captured"),
-        ("D 1, after fall", "#1f77b4", "a_least"),
-        ("D 0, after rise", "#d62728", "b_captured"),
-        ("D 0, after fall", "#d62728", "b_most"),
+        ("D 1, after rise", "#1f77b4", "rising", "a_captured"),
+        ("D 1, after fall", "#1f77b4", "falling", "a_least"),
+        ("D 0, after rise", "#d62728", "rising", "b_captured"),
+        ("D 0, after fall", "#d62728", "falling", "b_most"),
     ]
     lines = [f"<!-- generated by python3 -m zarva_lift.slow_clock {cell}, the slow_clock bench of signoff/zarva.toml -->",
              f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" font-size="11">',
              f'<text x="{left}" y="18">{cell} at {corner}: Q against the CLK transition</text>',
              f'<rect x="{left}" y="{top}" width="{width - left - right}" height="{height - top - bottom}" fill="none" stroke="black"/>']
-    for tick in (0.05, 0.1, 0.2, 0.5, 1, 2, 5, 10, 20):
+    for tick in (0.05, 0.1, 1, 10, 100, 1000):
         lines.append(f'<line x1="{x(tick):.1f}" y1="{height - bottom}" x2="{x(tick):.1f}" y2="{height - bottom + 4}" stroke="black"/>')
         lines.append(f'<text x="{x(tick):.1f}" y="{height - bottom + 16}" text-anchor="middle">{tick:g}</text>')
     for share in (0, 0.5, 1):
@@ -197,11 +239,13 @@ def plot(cell, corner, runs, vddh):
     lines.append(f'<text x="{(left + width - right) / 2:.0f}" y="{height - 12}" text-anchor="middle">CLK transition, 20 to 80 % (ns)</text>')
     lines.append(f'<text x="14" y="{(top + height - bottom) / 2:.0f}" transform="rotate(-90 14 {(top + height - bottom) / 2:.0f})" '
                  f'text-anchor="middle">Q / VDDH</text>')
-    for row, (label, colour, name) in enumerate(series):
-        dash = ' stroke-dasharray="5,3"' if "fall" in label else ""
-        points = " ".join(f"{x(run.transition):.1f},{y(run.values[name] / vddh):.1f}" for run in ordered)
+    for row, (label, colour, edge, name) in enumerate(series):
+        dash = ' stroke-dasharray="5,3"' if edge == "falling" else ""
+        edge_runs = [run for run in ordered if run.edge == edge
+                     or run.edge == "both" and (edge == "rising" or run.captured)]
+        points = " ".join(f"{x(run.transition):.1f},{y(run.values[name] / vddh):.1f}" for run in edge_runs)
         lines.append(f'<polyline points="{points}" fill="none" stroke="{colour}"{dash}/>')
-        for run in ordered:
+        for run in edge_runs:
             lines.append(f'<circle cx="{x(run.transition):.1f}" cy="{y(run.values[name] / vddh):.1f}" r="2.5" fill="{colour}"/>')
         legend = top + 12 + 16 * row
         lines.append(f'<line x1="{width - right + 10}" y1="{legend}" x2="{width - right + 30}" y2="{legend}" stroke="{colour}"{dash}/>')
@@ -229,31 +273,35 @@ def main(argv=None, environ=None):
         folder = Path(environ["SIGNOFF_DIR"])
         corner = environ["SIGNOFF_CORNER"]
 
-        def check(transition):
-            text = deck(args.cell, transition, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"])
+        def check(edge, transition):
+            text = edge_deck(args.cell, edge, transition, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"])
             try:
-                output = ngspice(text, folder / f"clock_{transition:.6g}ns")
+                output = ngspice(text, folder / f"{edge}_{transition:.6g}ns")
             except RuntimeError as error:
                 raise SlowClockError(str(error)) from None
-            return judge(transition, read_figures(output), vddh)
+            return judge(edge, transition, read_figures(output), vddh)
 
-        result = search(check)
-        done = {run.transition for run in result.runs}
-        shown = result.runs + [check(transition) for transition in PLOT_POINTS if transition not in done]
+        both, edges = search_edges(check)
+        shown = list(both.runs)
+        done = {run.transition for run in both.runs}
+        shown += [check("both", transition) for transition in PLOT_POINTS if transition not in done]
+        # an edge searched alone also gets the plot's points past the first failure
+        for edge, found in edges.items():
+            if found is not both:
+                done = {run.transition for run in found.runs}
+                shown += found.runs + [check(edge, transition) for transition in PLOT_POINTS
+                                       if transition >= both.fail_ns and transition not in done]
     except SlowClockError as error:
         print(f"slow clock: {error}")
         return 1
 
     prefix = PREFIX[args.cell]
-    print(f"{prefix}_fail_ns = {result.fail_ns:.4g}")
-    if result.pass_ns is not None:
-        print(f"{prefix}_pass_ns = {result.pass_ns:.4g}")
-    print(f"{prefix}_never_failed = {int(result.never_failed)}")
-    print(f"{prefix}_failed_at_start = {int(result.failed_at_start)}")
-    failing = result.failing
-    if failing is not None and failing.fails:
-        print(f"{prefix}_fails_rising = {int(not failing.captured)}")
-        print(f"{prefix}_fails_falling = {int(failing.captured and not failing.kept)}")
+    for name, found in [("", both)] + [(f"{edge}_", found) for edge, found in edges.items()]:
+        print(f"{prefix}_{name}fail_ns = {found.fail_ns:.4g}")
+        if found.pass_ns is not None:
+            print(f"{prefix}_{name}pass_ns = {found.pass_ns:.4g}")
+        print(f"{prefix}_{name}never_failed = {int(found.never_failed)}")
+        print(f"{prefix}_{name}failed_at_start = {int(found.failed_at_start)}")
 
     PLOTS.mkdir(parents=True, exist_ok=True)
     (PLOTS / f"{args.cell}_{corner}.svg").write_text(plot(args.cell, corner, shown, vddh))
@@ -268,7 +316,7 @@ def main(argv=None, environ=None):
         print(f"slow clock: {error}")
         return 1
     print(f"{prefix}_clock_max_transition_ns = {limit:.4g}")
-    print(f"{prefix}_margin = {result.fail_ns / limit:.4g}")
+    print(f"{prefix}_margin = {both.fail_ns / limit:.4g}")
     return 0
 
 
