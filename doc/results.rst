@@ -183,12 +183,16 @@ benches/cq_pair.sp clocks zs_lsdfrbp_1 and, beside it, the kit's sg13g2_dfrbp_1 
      - 83.3
      - 21.4
      -
-   * - failing CLK transition, ss and tt (ns)
-     - none up to 20, at either edge
+   * - failing CLK transition, rising edge, ss and tt (ns)
+     - 119.1, 57.1
+     - not measured
+     - not measured
+   * - failing CLK transition, falling edge, ss and tt (ns)
+     - none up to 1000
      - not measured
      - not measured
 
-The delays and energies come from ``signoff sim signoff/zarva.toml cq_pair --corner ss`` and ``--corner tt`` on the extracted cells, and the row lsdfrbp_clk_to_q_margin of ``signoff run signoff/zarva.toml`` holds the ss margin of the worse edge, 108.5 ps (56.1 ps at tt). The failing transition is from ``signoff sim signoff/zarva.toml slow_clock --corner ss`` and ``--corner tt`` (the stretch row lsdfrbp_fail_slew), which printed 20 ns and lsdfrbp_never_failed = 1 at both corners. The area of zs_lsdfrbp_1 is signoff's figure zs_lsdfrbp_1.area_um2, and that of the kit cell its LEF size, 13.92 by 3.78 um.
+The delays and energies come from ``signoff sim signoff/zarva.toml cq_pair --corner ss`` and ``--corner tt`` on the extracted cells, and the row lsdfrbp_clk_to_q_margin of ``signoff run signoff/zarva.toml`` holds the ss margin of the worse edge, 108.5 ps (56.1 ps at tt). The failing transitions are from ``signoff sim signoff/zarva.toml slow_clock --corner ss`` and ``--corner tt``. The bench runs the same transition (20 to 80 %) at both edges and bisects on a log scale in 8 steps between 0.05 and 1000 ns, which brackets the failure within 4 %, and reports the failing end. At both corners the rising edge fails first, because the slow ramp leaves no pulse and Q misses D, and this is the figure of the stretch row lsdfrbp_fail_slew. The falling edge is then searched alone after a fast rising edge. The area of zs_lsdfrbp_1 is signoff's figure zs_lsdfrbp_1.area_um2, and that of the kit cell its LEF size, 13.92 by 3.78 um.
 
 The merged cell is 5 % smaller than the pair and faster on both edges, by 108 ps at ss on the rise and 114 ps on the fall. The aim of a CLK to Q of at most 0.6 times the pair's is missed: the worse edge is 0.90 times the pair's at ss (the figure ratio of the bench) and 0.88 at tt. The pair spends 316 to 326 ps in the kit's flip-flop and the rest in zs_lsup_1's latch. zs_lsdfrbp_1 replaces the first part by its pulse generator, two gates from CLK to a pulse line, but keeps a latch of the same kind, whose slower node is pulled up by a 0.3 um hv pmos. Q falling waits for that node, L_N. ``python -m zarva_lift.char.flop --wiring`` runs the extracted cell at ss once as it is and once without the wiring capacitance of L and L_N (1.8 and 1.6 fF): the edges become 642 and 829 ps, so that this wiring costs 68 ps on the rise and 171 ps on the fall. Before the latch was drawn under the pull-downs, L and L_N carried 2.5 and 2.2 fF and the cell took 738 and 1057 ps at ss. Most of what remains is the latch's own gate lines, which cross the edge of the VDDH NWell twice, and its drain strips (Cells, zs_lsdfrbp_1, Layout).
 
@@ -196,7 +200,7 @@ The pulse generator fires at every clock edge, so zs_lsdfrbp_1 draws 47 fJ per c
 
 .. figure:: slow_clock_zs_lsdfrbp_1_ss.svg
 
-   Q over VDDH of the two copies in benches of the slow-clock experiment at ss, after the rising edge and after the falling edge of the same CLK transition, for the transitions that the bench ran. The file is written by ``python3 -m zarva_lift.slow_clock``, the command of the slow_clock bench, into build/slow_clock/, and this copy was taken from the run of ``signoff run signoff/zarva.toml`` at the commit that drew the latch under the pull-downs.
+   Q over VDDH of the two copies in benches of the slow-clock experiment at ss, after the rising edge of the runs with the transition at both edges, and after the falling edge of those runs whose rising edge captured and of the run with a fast rising edge, for the transitions that the bench ran. The file is written by ``python3 -m zarva_lift.slow_clock``, the command of the slow_clock bench, into build/slow_clock/, and this copy was taken from the run of ``signoff sim signoff/zarva.toml slow_clock --corner ss`` at the commit that widened the search to 1000 ns.
 
 Voltage across lv devices
 -------------------------
