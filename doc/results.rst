@@ -380,6 +380,6 @@ CI time
    * - step
      - time (s)
    * - whole ``.ci/run``
-     - 203
+     - 594
 
-Measured once on a clean clone with an empty HOME, as ``taskset -c 0,1 bash .ci/run`` on a machine with 8 cores limited to 2 by taskset, at the commit that put zs_lsdfrbp_1's slow-clock plot into the docs (318 pytest tests). The run includes apt and pip installs, pytest, ``zarva-lift rules check``, ``zarva-lift draw all`` and the whole ``signoff run signoff/zarva.toml``, whose abutment check places five kit cells, whose faults check builds six copies and whose spec check runs the slow-clock and retention benches of zs_lsdfrbp_1 at both corners and its cq_pair bench at ss. The run that added zs_isolo_1 and zs_hvisolo_1 took 134 s.
+Measured once on a clean clone with an empty HOME, as ``taskset -c 0,1 bash .ci/run`` on a machine with 8 cores limited to 2 by taskset, at the commit that reported the failing CLK transition of each edge of zs_lsdfrbp_1 (330 pytest tests). The run includes apt and pip installs, pytest, ``zarva-lift rules check``, ``zarva-lift draw all`` and the whole ``signoff run signoff/zarva.toml``, whose abutment check places five kit cells, whose faults check builds seven copies and whose spec check runs the slow-clock and retention benches of zs_lsdfrbp_1 at both corners and its cq_pair bench at ss. The slow-clock search up to 1000 ns takes about 6 minutes at each corner, and the same run before it was widened from 20 ns took 254 s.
