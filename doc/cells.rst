@@ -528,7 +528,7 @@ zs_lsupen_1
 
 zs_lsupen_1 shifts A up from VDD to VDDH and gates it with an enable at VDDH, X = A & EN. EN low holds X at VSS whatever A is, also while VDD is at 0 V and while VDDH ramps up, so one VDDH-side signal (ISO_N in cfgreg) can keep the output defined through every power mode. It is 18 sites wide (8.64 by 7.56 um, 65.3 um2).
 
-The cell is the shifter core of zs_lsup_1 (MN0, MP0, MN1, MN2, MP1, MP2 and MN4, with the same sizes) with an output NOR on VDDH, X = NOR(NB, EN_N). While VDD is at 0 V, the core can also settle with NA near VDDH and NB near 1 V, where MN4 is on but weaker than MP1. The cell then draws a static current from VDDH through MP1 and MN4 until VDD comes up, and X stays clamped by MN5. An hv inverter of EN on VDDH (MP6, MN6) makes EN_N. MP5, gated by EN_N, is in series with MP3 and cuts the pull-up off while EN is low, and MN5, also gated by EN_N, clamps X to VSS. EN_N follows VDDH up while EN is low, so the clamp turns on as soon as VDDH passes its threshold, independently of VDD and of the state of the core.
+The cell is the shifter core of zs_lsup_1 (MN0, MP0, MN1, MN2, MP1, MP2 and MN4, with the same sizes) with an output NOR on VDDH, X = NOR(NB, EN_N). An hv inverter of EN on VDDH (MP6, MN6) makes EN_N. MP5, gated by EN_N, is in series with MP3 and cuts the pull-up off while EN is low, and MN5, also gated by EN_N, clamps X to VSS. EN_N follows VDDH up while EN is low, so the clamp turns on as soon as VDDH passes its threshold, independently of VDD and of the state of the core. While VDD is at 0 V, the core can also settle with NA near VDDH and NB near 1 V, where MN4 is on but weaker than MP1. The cell then draws a static current from VDDH through MP1 and MN4 until VDD comes up, and X stays clamped by MN5.
 
 EN must be driven from a VDDH-level signal. A VDD-level signal on EN would leave MP6 partly on and the output at the mercy of MP6 against MN6. A is driven as for zs_lsup_1.
 
